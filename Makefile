@@ -1,0 +1,32 @@
+# springmass-readout
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+PYTHON ?= python3
+
+.PHONY: typical test unit signoff deps clean
+
+# whole converter at the typical corner, figures printed
+typical: deps
+	signoff sim signoff/springmass.toml convert --corner tt
+
+# measurement tests and sign-off of every configuration
+test: unit signoff
+
+unit: deps
+	$(PYTHON) -m pytest -q tests
+
+signoff: deps
+	@status=0; for config in $(CONFIGS); do \
+		echo "== signoff run $$config"; \
+		signoff run $$config || status=1; \
+	done; exit $$status
+
+deps:
+	@for tool in ngspice signoff; do \
+		command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; \
+	done
+	@$(PYTHON) -c "import numpy, scipy, pytest" 2>/dev/null || \
+		$(PYTHON) -m pip install --quiet numpy scipy pytest
+
+clean:
+	rm -rf build

@@ -1,0 +1,166 @@
+#!/usr/bin/env python3
+"""springmass noise floor: .noise in the held phase states and an own rejection run."""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from measure.errors import MeasureError  # noqa: E402
+from measure.noise import noise_floor_af_rthz  # noqa: E402
+from measure.rejection import measure_rejection  # noqa: E402
+
+BOLTZMANN = 1.380649e-23
+SAMPLE_RATE = 250e3
+VREF = 0.6
+EXPECTED_OFF_MV = 180
+TOLERANCE = 0.35
+
+# phase-line states (s_az s_rst s_p1 s_p2 s_p3) and the instant in the third frame
+# where the running transient gives the anchor levels
+STATES = {
+    "az": ((1, 0, 1, 0, 0), "2.5*4u+0.35u"),
+    "rst": ((0, 1, 1, 0, 0), "2.5*4u+0.5u"),
+    "ni": ((0, 0, 0, 1, 0), "3*4u-60n"),
+    "p3": ((0, 0, 0, 0, 1), "3.5*4u-60n"),
+}
+ANCHORS = (("vainp", "inp", "v(xbench.inp)"), ("vainn", "inn", "v(xbench.inn)"),
+           ("vagp", "gp", "v(xbench.xdut.gatep)"), ("vagn", "gn", "v(xbench.xdut.gaten)"),
+           ("vacm", "cm", "v(xbench.xdut.cmctl)"))
+# what each state's .noise integrates
+OUTPUTS = {"rst": "v(hinp)", "az": "v(hgp,hgn)", "ni": "v(houtp,houtn)", "p3": "v(houtp,houtn)"}
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise MeasureError(f"{name} is not set; run this bench through signoff")
+    return value
+
+
+def preamble():
+    header = Path(environment("SIGNOFF_HEADER")).read_text()
+    netlist = Path(environment("SIGNOFF_NETLIST")).read_text()
+    cells = Path(environment("PDK_ROOT")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    if not cells.is_file():
+        raise MeasureError(f"kit standard cells not found at {cells}")
+    return "\n".join([
+        header, netlist,
+        f".include {cells}",
+        f".include {ROOT}/cells/springmass.spice",
+        f".include {ROOT}/benches/fixture.spice",
+    ])
+
+
+def held_deck():
+    lines = ["springmass noise: held phase states", preamble(),
+             f".include {ROOT}/benches/held_states.spice",
+             ".tran 10n {3.5*period}", ".control", "set num_threads=1",
+             "save v(outp) v(outn) v(xbench.inp) v(xbench.inn) v(xbench.xdut.gatep) v(xbench.xdut.gaten) v(xbench.xdut.cmctl)",
+             "run", "save all"]
+    for state, (_, at) in STATES.items():
+        for source, node, vector in ANCHORS:
+            lines.append(f"meas tran {state}_{node} find {vector} at={at}")
+            lines.append(f'set v_{state}_{node} = "$&{state}_{node}"')
+        lines.append(f"meas tran {state}_op find v(outp) at={at}")
+        lines.append(f"meas tran {state}_on find v(outn) at={at}")
+        lines.append(f"let {state}_oc = ({state}_op + {state}_on)/2")
+        lines.append(f'set v_{state}_oc = "$&{state}_oc"')
+    # common-mode step of the summing nodes from phase 2 to phase 3
+    lines.append("let dvcm = (p3_inp + p3_inn)/2 - (ni_inp + ni_inn)/2")
+    lines.append('echo "result dvcm $&dvcm"')
+
+    for state, (flags, _) in STATES.items():
+        for name, value in zip(("s_az", "s_rst", "s_p1", "s_p2", "s_p3"), flags):
+            lines.append(f"alterparam {name} = {value}")
+        lines.append("reset")
+        for source, node, _ in ANCHORS:
+            lines.append(f"alter {source} dc = $v_{state}_{node}")
+        lines.append(f"alter vaoc dc = $v_{state}_oc")
+        lines.append("op")
+        lines.append(f"noise {OUTPUTS[state]} vzp dec 20 1k 10g")
+        lines.append(f'echo "result {state} $&onoise_total"')
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def rejection_deck():
+    body = (ROOT / "benches/rejection.sp").read_text().splitlines()
+    kept = [line for line in body[1:] if not line.startswith(".include")]
+    return "\n".join(["springmass noise: rejection run", preamble()] + kept) + "\n"
+
+
+def simulate(name, text, folder):
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    run = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(run.stdout + run.stderr)
+    failed = re.search(r"(?im)^.*(error|too small|aborted).*$", run.stdout + run.stderr)
+    if run.returncode != 0 or failed:
+        reason = failed.group(0).strip() if failed else f"exit {run.returncode}"
+        raise MeasureError(f"{name}.sp: ngspice failed: {reason}")
+    return run.stdout
+
+
+def results(output, names):
+    found = dict(re.findall(r"^result (\w+) (\S+)$", output, re.M))
+    values = {}
+    for name in names:
+        if name not in found:
+            raise MeasureError(f"no result for {name} in the noise run")
+        value = float(found[name])
+        if not math.isfinite(value):
+            raise MeasureError(f"result {name} is not finite")
+        values[name] = value
+    return values
+
+
+def main():
+    folder = Path(environment("SIGNOFF_DIR"))
+    kelvin = float(environment("SIGNOFF_TEMP")) + 273.15
+    kt = BOLTZMANN * kelvin
+
+    held = results(simulate("held", held_deck(), folder), ["dvcm", *STATES])
+    simulate("rejection", rejection_deck(), folder)
+    rejection = measure_rejection(folder / "rejection_off.txt", folder / "rejection_on.txt", 3,
+                                  float(environment("SIGNOFF_VDD")), EXPECTED_OFF_MV, TOLERANCE)
+
+    # reset kT/C fixes the summing node's total capacitance, the RNSF-off shift then fixes CI
+    total = kt / held["rst"] ** 2
+    integrating = 2e-3 * total / abs(rejection["shift_off_mv"] * 1e-3)
+    per_side = 1 / math.sqrt(2)
+    charges = {
+        "q_reset_ac": math.sqrt(kt * total) * 1e18,
+        "q_autozero_ac": held["az"] * per_side * total * 1e18,
+        "q_sampling_ac": math.sqrt(3 * kt * integrating) * 1e18,
+        "q_phase2_ac": held["ni"] * per_side * integrating * 1e18,
+        "q_phase3_ac": held["p3"] * per_side * integrating * 1e18,
+    }
+    groups = {"type_a": [charges["q_reset_ac"], charges["q_autozero_ac"]],
+              "other": [charges["q_sampling_ac"], charges["q_phase2_ac"], charges["q_phase3_ac"]]}
+    floor = noise_floor_af_rthz(groups, rejection["rejection_db"], VREF, held["dvcm"], SAMPLE_RATE)
+    floor_off = noise_floor_af_rthz(groups, 0.0, VREF, held["dvcm"], SAMPLE_RATE)
+
+    print("# estimate: .noise in held phase states, kT/C of the sampled nodes and the measured rejection")
+    print(f"floor_af_rthz = {floor:.6g}")
+    print(f"floor_rnsf_off_af_rthz = {floor_off:.6g}")
+    print(f"rejection_db = {rejection['rejection_db']:.6g}")
+    print(f"ctotal_pf = {total * 1e12:.6g}")
+    print(f"ci_ff = {integrating * 1e15:.6g}")
+    print(f"dvcm_mv = {held['dvcm'] * 1e3:.6g}")
+    for name, value in charges.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except MeasureError as error:
+        print(f"noise: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,112 @@
+Design review
+=============
+
+The plan was read by reviewers who had only the requirements and the plan, and who worked
+concrete cases through it by hand. The table keeps each failing case they showed, how it was
+dealt with, and what covers it now. Severity is *serious* where a row or a whole measurement
+would have been wrong, *minor* otherwise.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1. The rejection error on vrstp is absorbed by the autozero, because reset and autozero
+       were both closed while it was present, so neither mode moved the output.
+     - serious
+     - Phase 1 is split: autozero with the summing node on vref, then reset to vrst, which opens
+       last. The rejection measure fails unless the RNSF-off shift is near 2 mV x Ctotal / CI.
+     - rejection bench, every corner and mismatch sample
+   * - R2. The gain centre left out the phase-3 common-mode step of the summing nodes and the
+       MIM edge term, so the slow corner fell under 25 mV/fF.
+     - serious
+     - CI is one 37.5 fF square plate per side, centred with the common-mode step included.
+       CNI and CNC, where only the ratio counts, may be split.
+     - gain and function rows at every corner
+   * - R3. The second stage slews open loop during the autozero and pulls the autozeroed gate
+       through the Miller capacitor, carrying part of each sample into the next.
+     - serious
+     - A transmission gate shorts outp to outn through phase 1.
+     - settling bench (alternating full-scale frames), gain bench
+   * - R4. Held-state benches had no DC operating point, because summing nodes, gates and
+       cmctl see only capacitors.
+     - serious
+     - The stability bench runs the converter to the end of the phase, holds the switches and
+       anchors each floating node to its transient level through 1 TOhm.
+     - stability bench, which prints DC and transient levels side by side
+   * - R5. A first-order settling budget passes a 55 degree loop that misses 0.1 % at the fast
+       corner.
+     - serious
+     - The budget is the closed-loop poles' real part times the phase-3 time, at least 8.
+     - settling row at every corner, crossover printed by the stability bench
+   * - The gate ceiling was stated as 0.55 V. It is 0.71 V at the slow corner.
+     - minor
+     - Bound stated as 0.71 V. The second stage is an lvt or low-density NMOS.
+     - tail headroom in the amplifier's block runs
+   * - C_A ramps four times higher at 62.5 kHz, so the comparator can clip.
+     - minor
+     - C_A sits near 0.15 V at 250 kHz.
+     - settling bench prints the phase-1 length at both rates
+   * - With uncharged sense capacitors the output common mode starts 0.4 V off, and a refresh
+       ratio of a quarter leaves 43 mV at the tenth clock.
+     - minor
+     - Refresh ratio 0.43, vbcm from a second-stage replica.
+     - startup row
+   * - A continuous maximum of the output common mode counts the reset transient.
+     - minor
+     - The common mode is sampled at each falling edge of valid.
+     - startup row
+   * - CNC plate b parked at vcmo would need a leaky transmission gate on the summing node.
+     - minor
+     - Plate b parks at vref through an NMOS switch.
+     - settling bench at the fast corner
+   * - A mode latch on the rising clock edge can move CNC just before the phase-3 sample.
+     - minor
+     - rnsf_en is latched at the start of phase 1.
+     - clock generator block runs
+   * - "Own output" could be read so that the loop closes with positive feedback.
+     - minor
+     - Own output is the output that falls when the same side's gate rises.
+     - stability bench
+   * - The noise budget left out the kT/C of CI.
+     - minor
+     - 22 aC per side instead of 18 aC.
+     - noise row
+   * - The simulation budget had no frame count.
+     - minor
+     - One frame was timed before the long benches were written.
+     - CI wall time in the README
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1. Each drawn block is extracted in its own configuration, so no run has the amplifier,
+       CMFB and RNSF network extracted together. Coupling of 0.6 fF in each of two blocks passes
+       each block alone and misses the gain limit together.
+     - serious
+     - The gain, settling and third-phase phase-margin rows are to be judged in a run that uses
+       the extracted netlists of all three drawn blocks with the wiring between them. No block
+       is drawn yet, so this stands as an open item in the pending list.
+     - not built yet
+   * - 2. CH had no stated terminals or switch states, and either reading changes beta, load or
+       noise.
+     - serious
+     - In the reference design CH is the band-limiting load of a single-stage amplifier
+       (type-B noise kT alpha gamma / (beta CH)). In our two-stage Miller amplifier that role
+       is taken by the Miller capacitor, connected from each first-stage output to its output
+       through the nulling resistor in every phase. There is no separate switched CH.
+     - stability bench (phase-3 loop), noise bench (amplifier term)

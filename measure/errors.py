@@ -1,0 +1,5 @@
+"""Error raised whenever a waveform or a figure fails a check."""
+
+
+class MeasureError(Exception):
+    pass
