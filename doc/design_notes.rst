@@ -74,6 +74,13 @@ Comparator crossing erased before it latched
    flipped, and at the fast corner and 62.5 kHz phase 1b doubled. C_A is reset from the 30 ns
    copy of the phase-1 end, and the ramp from the delayed copies.
 
+The rnsf_en latch is transparent through phase 1a
+   We departed from an edge-triggered latch at the start of phase 1. CNC is parked through
+   phase 1, so a change of rnsf_en inside 1a moves nothing, and the latch is closed from 1b to the
+   next frame, so CNC never moves inside phase 3. Block runs toggled rnsf_en in phases 1a, 1b, 2
+   and 3 at tt, slow and fast at 250 kHz with no glitch on the n-lines. The toggle was not run
+   at 62.5 kHz.
+
 Held level locked up after a long low clock
    A frame with no crossing left C_A charged, and a long low clock could push it past what the
    ramp reaches. C_A is now discharged for the first 10 ns of every low half.

@@ -22,41 +22,44 @@ First review
      - serious
      - Phase 1 is split: autozero with the summing node on vref, then reset to vrst, which opens
        last. The rejection measure fails unless the RNSF-off shift is near 2 mV x Ctotal / CI.
-     - rejection bench, every corner and mismatch sample
+     - rejection testbench at every corner and in eight mismatch samples. The RNSF-off shift
+       measured 179.8 mV at tt against 180 mV expected.
    * - R2. The gain centre left out the phase-3 common-mode step of the summing nodes and the
        MIM edge term, so the slow corner fell under 25 mV/fF.
      - serious
      - CI is one 37.5 fF square plate per side, centred with the common-mode step included.
        CNI and CNC, where only the ratio counts, may be split.
-     - gain and function rows at every corner
+     - gain and function rows at every corner (25.70 mV/fF slow, 34.09 mV/fF fast on the
+       schematic). The crossing run of fast transistors against slow passives is still open.
    * - R3. The second stage slews open loop during the autozero and pulls the autozeroed gate
        through the Miller capacitor, carrying part of each sample into the next.
      - serious
      - A transmission gate shorts outp to outn through phase 1.
-     - settling bench (alternating full-scale frames), gain bench
+     - settling testbench (alternating full-scale frames, 0.055 % worst), gain testbench
    * - R4. Held-state benches had no DC operating point, because summing nodes, gates and
        cmctl see only capacitors.
      - serious
      - The stability bench runs the converter to the end of the phase, holds the switches and
        anchors each floating node to its transient level through 1 TOhm.
-     - stability bench, which prints DC and transient levels side by side
+     - stability testbench, which prints DC and transient levels side by side. Its 1 TOhm
+       anchors were replaced by 1 GOhm anchors and a bench servo on cmctl (see the design notes).
    * - R5. A first-order settling budget passes a 55 degree loop that misses 0.1 % at the fast
        corner.
      - serious
      - The budget is the closed-loop poles' real part times the phase-3 time, at least 8.
-     - settling row at every corner, crossover printed by the stability bench
+     - settling row at every corner, crossover printed by the stability testbench
    * - The gate ceiling was stated as 0.55 V. It is 0.71 V at the slow corner.
      - minor
      - Bound stated as 0.71 V. The second stage is an lvt or low-density NMOS.
-     - tail headroom in the amplifier's block runs
+     - tail headroom in the amplifier's block runs (0.32 V, gate level 0.671 V at slow)
    * - C_A ramps four times higher at 62.5 kHz, so the comparator can clip.
      - minor
      - C_A sits near 0.15 V at 250 kHz.
-     - settling bench prints the phase-1 length at both rates
+     - settling testbench prints the phase-1 length at both rates (642 ns and 2435 ns at tt)
    * - With uncharged sense capacitors the output common mode starts 0.4 V off, and a refresh
        ratio of a quarter leaves 43 mV at the tenth clock.
      - minor
-     - Refresh ratio 0.43, vbcm from a second-stage replica.
+     - Refresh ratio 0.75, vbcm from a second-stage replica with a servo.
      - startup row
    * - A continuous maximum of the output common mode counts the reset transient.
      - minor
@@ -65,15 +68,15 @@ First review
    * - CNC plate b parked at vcmo would need a leaky transmission gate on the summing node.
      - minor
      - Plate b parks at vref through an NMOS switch.
-     - settling bench at the fast corner
+     - settling testbench at the fast corner
    * - A mode latch on the rising clock edge can move CNC just before the phase-3 sample.
      - minor
-     - rnsf_en is latched at the start of phase 1.
-     - clock generator block runs
+     - rnsf_en is latched in phase 1 (transparent through 1a, closed from 1b on).
+     - clock generator block runs that toggle rnsf_en in every phase at tt, slow and fast
    * - "Own output" could be read so that the loop closes with positive feedback.
      - minor
      - Own output is the output that falls when the same side's gate rises.
-     - stability bench
+     - stability testbench (loops start near 0 degrees at every corner)
    * - The noise budget left out the kT/C of CI.
      - minor
      - 22 aC per side instead of 18 aC.
@@ -81,7 +84,7 @@ First review
    * - The simulation budget had no frame count.
      - minor
      - One frame was timed before the long benches were written.
-     - CI wall time in the README
+     - CPU per frame and sign-off wall time in the README
 
 Second review
 -------------
@@ -109,4 +112,4 @@ Second review
        (type-B noise kT alpha gamma / (beta CH)). In our two-stage Miller amplifier that role
        is taken by the Miller capacitor, connected from each first-stage output to its output
        through the nulling resistor in every phase. There is no separate switched CH.
-     - stability bench (phase-3 loop), noise bench (amplifier term)
+     - stability testbench (phase-3 loop), noise testbench (amplifier terms)
