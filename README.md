@@ -81,7 +81,8 @@ so the converter is not signed off while that list has rows.
 
 One 4 us frame of the whole converter at tt takes about 6 s of CPU in ngspice with the
 testbenches' 10 ns maximum step (38.7 s for a 6.5-frame convert run), and took about 14 s with a
-2 ns step. The whole `signoff run` took 411 s of wall time for its rows on 8 cores.
+2 ns step. CI (`.ci/run` on a clean clone, pytest and the whole `signoff run` with its planted
+fault) took 8 min 50 s of wall time and 56.5 min of CPU on 8 cores.
 
 ## Repository
 
