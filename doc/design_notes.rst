@@ -106,7 +106,8 @@ Startup row missed at 53 mV
    After the supply ramp cmctl starts near 1.25 V, more than 0.6 V from its settled level, and a
    refresh ratio of 0.43 left tens of mV at the tenth clock. The refresh capacitors are now
    600 fF against 200 fF of sense capacitance (ratio 0.75), and vbcm carries 2 pF so that their
-   precharge does not kick the replica servo. The row then measured 3.6 mV at tt.
+   precharge does not kick the replica servo. The row then passed at every corner, at 4.3 to
+   5.6 mV in the CI run of commit 2f55b30.
 
 Rejection read 12.9 dB with 49 dB available
    The measure kept a frame in which the ramp timer and the mode latch were still starting up, so

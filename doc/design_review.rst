@@ -39,10 +39,11 @@ First review
    * - R4. Held-state benches had no DC operating point, because summing nodes, gates and
        cmctl see only capacitors.
      - serious
-     - The stability bench runs the converter to the end of the phase, holds the switches and
-       anchors each floating node to its transient level through 1 TOhm.
-     - stability testbench, which prints DC and transient levels side by side. Its 1 TOhm
-       anchors were replaced by 1 GOhm anchors and a bench servo on cmctl (see the design notes).
+     - The stability testbench runs the converter to the end of the phase, holds the switches
+       and anchors each floating node to its transient level through 1 GOhm, with cmctl's anchor
+       level set by a slow bench servo on the output common mode. The plan's 1 TOhm anchors
+       were moved by leakage (see the design notes).
+     - stability testbench, which prints DC and transient levels side by side
    * - R5. A first-order settling budget passes a 55 degree loop that misses 0.1 % at the fast
        corner.
      - serious
@@ -76,7 +77,8 @@ First review
    * - "Own output" could be read so that the loop closes with positive feedback.
      - minor
      - Own output is the output that falls when the same side's gate rises.
-     - stability testbench (loops start near 0 degrees at every corner)
+     - stability testbench, whose measure refuses a loop that starts more than 90 degrees
+       from 0 (none did at any corner)
    * - The noise budget left out the kT/C of CI.
      - minor
      - 22 aC per side instead of 18 aC.

@@ -23,8 +23,8 @@ rnsf_en --+-> clock_generator -+-> cmfb ------------+ cmctl
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/springmass.toml` on 2026-12-20,
-on the schematic netlists (every block as transistors, with estimated wire loads and no layout
+Every figure below comes from the `signoff run signoff/springmass.toml` inside `.ci/run` on a
+clean clone of commit 2f55b30 (2026-12-20), on the schematic netlists (every block as transistors, with estimated wire loads and no layout
 extracted). The noise floor is an estimate from `.noise` in the held phase states, the kT/C of
 the sampled nodes and the measured rejection, because ngspice has no periodic noise analysis.
 
@@ -46,8 +46,8 @@ the sampled nodes and the measured rejection, because ngspice has no periodic no
 
 The corners are tt at 1.8 V and 27 C, slow (ss, 1.71 V, -20 C, resistors and capacitors high)
 and fast (ff, 1.89 V, 85 C, resistors and capacitors low). The noise stretch goal of 0.15 aF/rtHz
-is missed. The conversion of the real-number model, the three drawn blocks and the rest of the
-open work are listed in `signoff/pending`.
+is missed. The real-number model and its agreement with the transistors, the three drawn blocks
+and the rest of the open work are listed in `signoff/pending`.
 
 ## Pins
 
@@ -60,7 +60,7 @@ open work are listed in `signoff/pending`.
 | vrstp, vrstn | input | summing-node reset references, tied to vref in the application |
 | ibias | input | 5 uA into the pin |
 | clk | input | 250 kHz, 50 % duty |
-| rnsf_en | input | 1 enables RNSF, latched at the start of phase 1 |
+| rnsf_en | input | 1 enables RNSF, latched at the end of phase 1a for the rest of the frame |
 | outp, outn | output | differential output, valid at the end of phase 3 |
 | valid | output | high in phase 3, for the next stage's sampler |
 
@@ -80,9 +80,10 @@ The last line of `signoff run` is its verdict. Only `SIGNOFF PASS` means signed 
 so the converter is not signed off while that list has rows.
 
 One 4 us frame of the whole converter at tt takes about 6 s of CPU in ngspice with the
-testbenches' 10 ns maximum step (38.7 s for a 6.5-frame convert run), and took about 14 s with a
-2 ns step. CI (`.ci/run` on a clean clone, pytest and the whole `signoff run` with its planted
-fault) took 8 min 50 s of wall time and 56.5 min of CPU on 8 cores.
+testbenches' 10 ns maximum step (38.7 s for a 6.5-frame convert run). An earlier state of the
+design took about 13 s a frame with a 2 ns step (85.6 s for the same run). CI (`.ci/run` on a
+clean clone, pytest and the whole `signoff run` with its planted fault) took 8 min 50 s of wall
+time and 56.5 min of CPU on 8 cores for commit 086b870, and 11 min 3 s for commit 2f55b30.
 
 ## Repository
 
