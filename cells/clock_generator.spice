@@ -76,7 +76,7 @@ xload_left left left vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=4 ad=0.2436 as
 xload_right right left vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; matches xload_left
 xgain stage right vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; load density at a quarter of the gate area
 xsource stage pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; half the tail current
-xout stage out vdd vss clockgen_inverter
+xout stage out vdd vss clockgen_inverter ; minimum, drives the two latch gates
 .ends clockgen_comparator
 
 .subckt clock_generator clk rnsf_en pbias az_e az rst p1e p1e_b p12 p12_b p2 p2_b p13 p13_b p3 p3_b
@@ -117,16 +117,16 @@ xramp_reset ramp ramp_reset vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1
 * Both latches take a set only while clk is high, so split_b and done_b are clean in the low half.
 xcompare ramp held cross cross_b pbias vdd vss clockgen_comparator
 
-xsplit clock_b split_b split vdd vss clockgen_nor2
-xsplit_b cross clock split split_b vdd vss clockgen_aoi21
-xdone clock_b done_b done vdd vss clockgen_nor2
-xdone_b cross rst done done_b vdd vss clockgen_aoi21
+xsplit clock_b split_b split vdd vss clockgen_nor2 ; minimum, latch node and a few gates
+xsplit_b cross clock split split_b vdd vss clockgen_aoi21 ; minimum, latch node and two gates
+xdone clock_b done_b done vdd vss clockgen_nor2 ; minimum, latch node and a few gates
+xdone_b cross rst done done_b vdd vss clockgen_aoi21 ; minimum, latch node and two gates
 
 * The ramp restarts from zero 10 ns after the split. The second crossing is only accepted
 * once rst is up, which leaves the comparator 20 ns to recover.
 * Both resets that end a crossing (ramp and held) follow the latch outputs with some delay.
 * Taken straight from the latch they removed the crossing before the latch had flipped.
-xsplit_n split split_n vdd vss clockgen_inverter
+xsplit_n split split_n vdd vss clockgen_inverter ; minimum, one gate
 xramp_window clock done_10_b split_n split_10 ramp_reset vdd vss clockgen_oai211
 
 * delayed copies of the split and of the end of phase 1
@@ -140,8 +140,8 @@ xdone_30 done_b done_30 vdd vss clockgen_tap length=360 ; 30 ns
 * Every line that rnsf feeds is parked in phase 1, so the latch may follow rnsf_en anywhere in it.
 xrnsf_n rnsf_en az_e rnsf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, latch node only
 xrnsf_p rnsf_en az_e_b rnsf vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, latch node only
-xrnsf_b rnsf rnsf_b vdd vss clockgen_inverter
-xrnsf_keep rnsf_b rnsf_fb vdd vss clockgen_inverter
+xrnsf_b rnsf rnsf_b vdd vss clockgen_inverter ; minimum, held for a frame, speed not needed
+xrnsf_keep rnsf_b rnsf_fb vdd vss clockgen_inverter ; minimum, feeds back through a clocked pass gate
 xrnsf_fb_n rnsf_fb az_e_b rnsf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, latch node only
 xrnsf_fb_p rnsf_fb az_e rnsf vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, latch node only
 
@@ -168,12 +168,12 @@ xcmc_b p1e cmc_b vdd vss clockgen_inverter wn=0.42 wp=0.84 ; 60 fF line
 xcmc cmc_b cmc vdd vss clockgen_inverter wn=0.42 wp=0.84 ; 60 fF line
 
 xaz_e start_n split az_e vdd vss clockgen_nor2 wn=0.42 wp=1.26 ; 60 fF line, series pull-up
-xaz_e_b az_e az_e_b vdd vss clockgen_inverter
+xaz_e_b az_e az_e_b vdd vss clockgen_inverter ; minimum, only the latch gates
 xaz start_n split_10 az vdd vss clockgen_nor2 wn=0.42 wp=1.26 ; 60 fF line, series pull-up
 
 * rst takes clock rather than clock_10. The latches clear at the falling edge, and done_10_b
 * would otherwise rise together with the fall of clock_10 and glitch rst.
-xrst_b split_30 clock done_10_b rst_b vdd vss clockgen_nand3
+xrst_b split_30 clock done_10_b rst_b vdd vss clockgen_nand3 ; minimum, drives one inverter
 xrst rst_b rst vdd vss clockgen_inverter wn=0.42 wp=0.84 ; 60 fF line
 
 * phase 2
@@ -183,7 +183,7 @@ xn2_b done_30 clock_10 rnsf n2_b vdd vss clockgen_nand3 wn=1.68 wp=1.28 ; 150 fF
 xn2 n2_b n2 vdd vss clockgen_inverter wn=0.64 wp=1.28 ; 150 fF line
 
 * phases 1 and 3
-xlate_n clock_30 clock_b late_n vdd vss clockgen_nand2
+xlate_n clock_30 clock_b late_n vdd vss clockgen_nand2 ; minimum, drives one gate
 xp13_b done_10_b late_n p13_b vdd vss clockgen_nand2 wn=1.26 wp=1.28 ; 150 fF line, series pull-down
 xp13 p13_b p13 vdd vss clockgen_inverter wn=0.64 wp=1.28 ; 150 fF line
 xn13 rnsf p13_b n13 vdd vss clockgen_nand2 wn=1.26 wp=1.28 ; 150 fF line, series pull-down
