@@ -1,21 +1,22 @@
 * bench fixture: sensor model, reference impedances, input buffers, output samplers
 
 * sensor: 550 fF +- dC per side (dC in fF from v(dcf)), 2 pF per electrode
+.param cstatic=550f cparasitic=2p
 * dC is a current of v(dcf) times that of a 1 fF copy, because a ddt() source stalls the
 * timestep at the first clock edge. dC only changes in phase 1a, with no voltage across it.
 .subckt sensor rotor inp inn dcf vss
-csp rotor inp 550f
+csp rotor inp {cstatic}
 esp copyp vss rotor inp 1
 vsp copyp unitp 0
 cup unitp vss 1f
 bsp rotor inp i = v(dcf) * i(vsp)
-csn rotor inn 550f
+csn rotor inn {cstatic}
 esn copyn vss rotor inn 1
 vsn copyn unitn 0
 cun unitn vss 1f
 bsn rotor inn i = -v(dcf) * i(vsn)
-cep inp vss 2p
-cen inn vss 2p
+cep inp vss {cparasitic}
+cen inn vss {cparasitic}
 .ends sensor
 
 * next stage: kit transmission gate onto 1 pF, closed while valid is high
