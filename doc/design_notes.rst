@@ -120,3 +120,55 @@ Held-state DC levels wrong with 1 TOhm anchors
    start at 1 kHz. cmctl still moved by 1.1 mV, which the output common-mode gain of about 600
    turned into a railed output, so its anchor level follows a slow bench servo that holds the
    output common mode at the running converter's level.
+
+Gain margin against the sensor and against layout
+   The gain lies 2.8 % inside its lower limit at the slow corner and 2.6 % inside the upper one at
+   the fast corner. The single-plate CI spreads by +16 and -15 % over the corners and sets most of
+   that spread, so moving the centre gains nothing. Two other things move the gain.
+
+   The sensor sets the phase-3 common-mode step of the summing nodes, and the step takes its share
+   of the 0.6 V drive. More static capacitance makes the step larger and the gain smaller, while
+   more electrode parasitic makes it smaller. The gain testbench with each sensor value 10 % off
+   nominal (commit 1cd69c2, schematic, bench parameters ``cstatic`` and ``cparasitic``) gave:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Sensor value
+        - tt (mV/fF)
+        - slow (mV/fF)
+        - fast (mV/fF)
+      * - nominal
+        - 29.49
+        - 25.70
+        - 34.09
+      * - static 605 fF
+        - 28.99
+        -
+        -
+      * - static 495 fF
+        - 30.00
+        -
+        -
+      * - parasitic 1.8 pF
+        - 29.33
+        -
+        - 33.87
+      * - parasitic 2.2 pF
+        - 29.63
+        - 25.80
+        -
+      * - static 605 fF at slow, 495 fF at fast
+        -
+        - 25.28
+        - 34.70
+
+   So 10 % of static capacitance moves the gain by 1.7 % and 10 % of parasitic by 0.5 %, in
+   opposite directions. The worst pairing at each end still meets the row, with 1.1 % left at slow
+   and 0.9 % at fast. The sensor tolerance is a system figure, and the row is judged at the
+   nominal sensor.
+
+   Layout adds to CI any capacitance from a summing node to its own output, at every corner, and
+   0.5 fF costs 1.3 % of gain. We budget 0.3 fF per side. The outputs are routed away from the
+   summing nodes, CI's top plate and the gate wiring, and the extracted coupling is checked
+   before the core is signed off. CI is re-centred on the extracted gain if the gain moves.
