@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""springmass noise floor: .noise in the held phase states and an own rejection run."""
+"""springmass noise floor: .noise in the held phase states, with its own gain and rejection runs."""
 
 import math
 import os
@@ -12,14 +12,17 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure.errors import MeasureError  # noqa: E402
-from measure.noise import noise_floor_af_rthz  # noqa: E402
-from measure.rejection import measure_rejection  # noqa: E402
+from measure.gain import measure_gain  # noqa: E402
+from measure.noise import (charge_groups, feedback_capacitance, noise_floor_af_rthz,  # noqa: E402
+                           sampled_charges, summing_node_capacitance)
+from measure.rejection import ERROR_STEP_MV, measure_rejection  # noqa: E402
 
-BOLTZMANN = 1.380649e-23
 SAMPLE_RATE = 250e3
 VREF = 0.6
 EXPECTED_OFF_MV = 180
 TOLERANCE = 0.35
+GAIN_SKIP = 2
+REJECTION_SKIP = 3
 
 # phase-line states (s_az s_rst s_p1 s_p2 s_p3) and the instant in the third frame
 # where the running transient gives the anchor levels
@@ -33,7 +36,10 @@ ANCHORS = (("vainp", "inp", "v(xbench.inp)"), ("vainn", "inn", "v(xbench.inn)"),
            ("vagp", "gp", "v(xbench.xdut.gatep)"), ("vagn", "gn", "v(xbench.xdut.gaten)"),
            ("vacm", "cm", "v(xbench.xdut.cmctl)"))
 # what each state's .noise integrates
-OUTPUTS = {"rst": "v(hinp)", "az": "v(hgp,hgn)", "ni": "v(houtp,houtn)", "p3": "v(houtp,houtn)"}
+# The reset reading is differential because the rotor, the CCM plate and vcmo are shared by both
+# sides. Their noise on one summing node is common mode, never reaches the differential output, and
+# made v(hinp) alone read a 2.83 pF node at tt where the island holds 3.4 pF.
+OUTPUTS = {"rst": "v(hinp,hinn)", "az": "v(hgp,hgn)", "ni": "v(houtp,houtn)", "p3": "v(houtp,houtn)"}
 
 
 def environment(name):
@@ -89,10 +95,15 @@ def held_deck():
     return "\n".join(lines)
 
 
-def rejection_deck():
-    body = (ROOT / "benches/rejection.sp").read_text().splitlines()
-    kept = [line for line in body[1:] if not line.startswith(".include")]
-    return "\n".join(["springmass noise: rejection run", preamble()] + kept) + "\n"
+def reused_deck(bench):
+    body = (ROOT / f"benches/{bench}.sp").read_text().splitlines()
+    kept = []
+    for line in body[1:]:
+        if not line.startswith(".include"):
+            kept.append(line)
+        if line.strip() == ".control":
+            kept.append("set num_threads=1")
+    return "\n".join([f"springmass noise: {bench} run", preamble()] + kept) + "\n"
 
 
 def simulate(name, text, folder):
@@ -122,39 +133,35 @@ def results(output, names):
 
 def main():
     folder = Path(environment("SIGNOFF_DIR"))
-    kelvin = float(environment("SIGNOFF_TEMP")) + 273.15
-    kt = BOLTZMANN * kelvin
+    temp = float(environment("SIGNOFF_TEMP"))
+    vdd = float(environment("SIGNOFF_VDD"))
 
     held = results(simulate("held", held_deck(), folder), ["dvcm", *STATES])
-    simulate("rejection", rejection_deck(), folder)
-    rejection = measure_rejection(folder / "rejection_off.txt", folder / "rejection_on.txt", 3,
-                                  float(environment("SIGNOFF_VDD")), EXPECTED_OFF_MV, TOLERANCE)
+    simulate("gain", reused_deck("gain"), folder)
+    gain = measure_gain(folder / "gain.txt", GAIN_SKIP, vdd)["gain_mv_per_ff"]
+    simulate("rejection", reused_deck("rejection"), folder)
+    rejection = measure_rejection(folder / "rejection_off.txt", folder / "rejection_on.txt", REJECTION_SKIP,
+                                  vdd, EXPECTED_OFF_MV, TOLERANCE)
 
-    # reset kT/C fixes the summing node's total capacitance, the RNSF-off shift then fixes CI
-    total = kt / held["rst"] ** 2
-    integrating = 2e-3 * total / abs(rejection["shift_off_mv"] * 1e-3)
-    per_side = 1 / math.sqrt(2)
-    charges = {
-        "q_reset_ac": math.sqrt(kt * total) * 1e18,
-        "q_autozero_ac": held["az"] * per_side * total * 1e18,
-        "q_sampling_ac": math.sqrt(3 * kt * integrating) * 1e18,
-        "q_phase2_ac": held["ni"] * per_side * integrating * 1e18,
-        "q_phase3_ac": held["p3"] * per_side * integrating * 1e18,
-    }
-    groups = {"type_a": [charges["q_reset_ac"], charges["q_autozero_ac"]],
-              "other": [charges["q_sampling_ac"], charges["q_phase2_ac"], charges["q_phase3_ac"]]}
+    # CI from this corner's gain, then Ctotal from the RNSF-off shift through that CI
+    integrating = feedback_capacitance(gain, VREF + held["dvcm"])
+    total = summing_node_capacitance(rejection["shift_off_mv"], ERROR_STEP_MV, integrating)
+    readings = {"reset": held["rst"], "autozero": held["az"], "phase2": held["ni"], "phase3": held["p3"]}
+    charges = sampled_charges(readings, total, integrating, temp)
+    groups = charge_groups(charges)
     floor = noise_floor_af_rthz(groups, rejection["rejection_db"], VREF, held["dvcm"], SAMPLE_RATE)
     floor_off = noise_floor_af_rthz(groups, 0.0, VREF, held["dvcm"], SAMPLE_RATE)
 
-    print("# estimate: .noise in held phase states, kT/C of the sampled nodes and the measured rejection")
+    print("# estimate: .noise in held phase states, kT/C of the sampled nodes, measured gain and rejection")
     print(f"floor_af_rthz = {floor:.6g}")
     print(f"floor_rnsf_off_af_rthz = {floor_off:.6g}")
     print(f"rejection_db = {rejection['rejection_db']:.6g}")
-    print(f"ctotal_pf = {total * 1e12:.6g}")
+    print(f"gain_mv_per_ff = {gain:.6g}")
     print(f"ci_ff = {integrating * 1e15:.6g}")
+    print(f"ctotal_pf = {total * 1e12:.6g}")
     print(f"dvcm_mv = {held['dvcm'] * 1e3:.6g}")
     for name, value in charges.items():
-        print(f"{name} = {value:.6g}")
+        print(f"q_{name}_ac = {value:.6g}")
     return 0
 
 
