@@ -120,3 +120,109 @@ Held-state DC levels wrong with 1 TOhm anchors
    start at 1 kHz. cmctl still moved by 1.1 mV, which the output common-mode gain of about 600
    turned into a railed output, so its anchor level follows a slow bench servo that holds the
    output common mode at the running converter's level.
+
+Noise estimate
+--------------
+
+ngspice has no periodic noise analysis, so the noise row is an estimate. The noise testbench runs
+.noise in the held autozero, reset, noise-integration and phase-3 states, and it runs the gain and
+rejection testbenches once more at the same corner because benches share no results. Each .noise
+reading becomes a charge per side, and the charges are referred to the input through the measured
+conversion gain.
+
+The gain gives CI as the output sees it. Each sensor side moves by dC in opposite directions and is
+driven by vref plus the common-mode step of the summing nodes in phase 3 (dVcm, -46 mV at tt), so
+the differential gain is 2 (vref + dVcm) / CI. At tt, 29.49 mV/fF with 0.554 V of drive gives
+37.6 fF. This CI carries the finite loop gain too, which every charge injected into the summing
+node sees in the same way. The RNSF-off shift for the 2 mV reset-reference error then gives the
+summing-node capacitance, Ctotal = shift x CI / 2 mV, which is 3.37 pF at tt.
+
+============  ================================================  ==================
+Charge        Reading                                           Capacitance
+============  ================================================  ==================
+reset         v(hinp,hinn) in the reset state                   Ctotal
+autozero      v(hgp,hgn) in the autozero state                  Ctotal
+sampling      kT/C of CI, CNI and CNC                           3 CI
+phase 2       v(houtp,houtn) at the end of phase 2              CI
+phase 3       v(houtp,houtn) at the end of phase 3              CI
+============  ================================================  ==================
+
+A differential reading is divided by the square root of 2 for one side. An output charge referred
+this way is simply the output noise over the gain (1 mV rms at the output is 1/29.49 fF at the
+input at tt). RNSF divides the reset and autozero charges by the measured rejection. Strictly, the
+autozero error sees Ctotal less the series part of COSA and the gate, scaled by
+(COSA + Cgate) / COSA. The gate follows the summing node with a gain of 0.90 in the AC injection
+below, so the series part is 0.4 pF, and the result is within 2 % of Ctotal at tt. We use Ctotal.
+
+The table gives the noise testbench at commit 13f2c8c on the schematic. Charges are rms per side,
+and the floor is with RNSF enabled unless marked otherwise.
+
+===========================  =======  =======  =======
+Figure                       tt       slow     fast
+===========================  =======  =======  =======
+Floor (aF/rtHz)              0.213    0.204    0.224
+Floor, RNSF off (aF/rtHz)    0.720    0.602    0.825
+Conversion gain (mV/fF)      29.49    25.70    34.10
+CI (fF)                      37.55    43.72    32.01
+Ctotal (pF)                  3.375    3.418    3.346
+dVcm (mV)                    -46.3    -38.2    -54.4
+Rejection (dB)               49.4     54.7     46.3
+Reset (aC)                   115.6    105.9    126.1
+Autozero (aC)                151.1    118.9    176.0
+Sampling (aC)                21.6     21.4     21.8
+Phase 2 (aC)                 39.9     38.7     41.5
+Phase 3 (aC)                 37.8     36.6     39.3
+===========================  =======  =======  =======
+
+Floor read 0.181 aF/rtHz where 0.213 is right
+   At commit 5611ce0 the testbench took Ctotal as kT over the square of a single-ended reset
+   reading (2.83 pF at tt) and CI from the RNSF-off shift through that Ctotal (31.5 fF). The gain
+   of 29.49 mV/fF needs 37.6 fF. The amplifier terms dominate the floor and scale with CI, so the
+   floor read 15 % low. CI now comes from the gain, and Ctotal from the shift through that CI.
+
+Reset .noise read 2.83 pF on a 3.4 pF summing node
+   The reset state integrated v(hinp) on one side. The rotor, the CCM driven plate and vcmo are
+   each shared by both sides and held through a switch (the rotor also through the 1 kOhm source
+   impedance of vref). They couple into each summing node through 550 fF, 300 fF and 75 fF, and
+   the amplifier's common-mode noise arrives through COSA. All of this is common mode. It made up a
+   fifth of the single-ended reading at every corner and never reaches the differential output.
+   The output sees the differential charge frozen on each summing node, which is Ctotal times the
+   differential voltage, so the reset state now reads v(hinp,hinn).
+
+   The band is not the cause. The reset pole is near 17 MHz (about 1.7 kOhm of switch and the
+   1 kOhm reset reference on 3.46 pF), so the sweep from 1 kHz to 10 GHz holds it, and starting
+   the sweep at 100 Hz moved the single-ended tt reading by less than 0.01 %.
+
+   The differential reading still implies 2 to 4 % more capacitance than an AC current injected
+   into the summing nodes with the reset switches open. We infer a switch on-resistance of
+   1.7 kOhm at tt from the share of the 1 kOhm reference resistor, and the switch then makes
+   about 8 % less channel noise in the kit's model than a resistor of that value. The testbench
+   keeps the .noise voltage as it is, so the reset charge at tt is 115.6 aC rather than the
+   118.3 aC of the square root of kT Ctotal. Ctotal from the shift is 1.8 to 2.8 % under the
+   injected value.
+
+   These readings come from copies of the testbench's held-state deck at commit 13f2c8c on the
+   schematic, run outside CI with per-device contributions and the current injection added.
+   Capacitances are kT over the single-ended mean square and 2 kT over the differential one.
+
+   ==================================================  =======  =======  =======
+   Summing-node capacitance (pF)                       tt       slow     fast
+   ==================================================  =======  =======  =======
+   from v(hinp), one side                              2.832    2.937    2.751
+   from v(hinp,hinn)                                   3.534    3.641    3.482
+   AC injection, differential, reset switches open     3.460    3.516    3.408
+   AC injection, common mode, reset switches open      3.195    3.267    3.129
+   RNSF-off shift through CI from the gain             3.375    3.418    3.346
+   ==================================================  =======  =======  =======
+
+   ====================================================  ===============  ================
+   Share of the reset reading at tt (%)                  v(hinp)          v(hinp,hinn)
+   ====================================================  ===============  ================
+   reset switches and their 1 kOhm references            81.1             96.8
+   CCM driven-plate switch                               4.7              0
+   amplifier                                             4.3              1.4
+   1 kOhm source impedance of vref                       4.0              0
+   rotor switch                                          3.2              0
+   CI and CNI bottom-plate switches, bias tree           2.6              1.8
+   the rest                                              0.1              0
+   ====================================================  ===============  ================
