@@ -3,6 +3,25 @@ springmass stability: loop gains in the held phase states, anchored at a running
 .include benches/fixture.spice
 .include benches/held_states.spice
 
+* inner loops: test currents across the transistors that open them
+ifirstcm xheld.xcore.xamp.loadgate vdd dc 0 ac 0
+iservo xheld.xcore.xamp.servomirror xheld.xcore.xamp.servotail dc 0 ac 0
+
+* The cells can't be split for a series injection, so these loops are opened at one
+* transistor's gate transconductance. Its value at the terminals is 0.01 to 0.05 % under the
+* model's gm, which matters at a servo loop gain near 100 dB, so it is read from a copy of the
+* transistor biased at the held levels. The copies must match the amplifier's devices.
+vsensemirrordrain sensemirrordrain 0 0
+vsensemirrorgate sensemirrorgate 0 0 ac 1
+vsensemirrorsource sensemirrorsource 0 0
+vsensemirrorbody sensemirrorbody 0 0
+xsensemirrorcopy sensemirrordrain sensemirrorgate sensemirrorsource sensemirrorbody sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+vservoadrain servoadrain 0 0
+vservoagate servoagate 0 0 ac 1
+vservoasource servoasource 0 0
+vservoabody servoabody 0 0
+xservoacopy servoadrain servoagate servoasource servoabody sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
 .tran 10n {3.5*period}
 
 .control
@@ -77,6 +96,14 @@ let dc_p3_outcm = (v(houtp) + v(houtn))/2
 let dc_p3_outdm = v(houtp) - v(houtn)
 let dc_p3_gatecm = (v(hgp) + v(hgn))/2
 print dc_p3_outcm dc_p3_outdm dc_p3_gatecm
+alter vsensemirrordrain dc = v(xheld.xcore.xamp.loadgate)
+alter vsensemirrorgate dc = v(xheld.xcore.xamp.sense)
+alter vsensemirrorsource dc = v(vdd)
+alter vsensemirrorbody dc = v(vdd)
+alter vservoadrain dc = v(xheld.xcore.xamp.servomirror)
+alter vservoagate dc = v(xheld.xcore.xamp.replica)
+alter vservoasource dc = v(xheld.xcore.xamp.servotail)
+alter vservoabody dc = v(vdd)
 alter @vzp[acmag] = 0.5
 alter @vzn[acmag] = 0.5
 alter @vzn[acphase] = 180
@@ -116,6 +143,25 @@ let x = 0*tt + 1
 let y = -tt
 wrdata stab_cm.txt x y
 alter @izc[acmag] = 0
+
+* phase 3 held: first-stage common-mode loop, opened at the sense mirror
+* A test current i across the transistor acts as i/g in series with its gate.
+alter @ifirstcm[acmag] = 1
+ac dec 20 0.1 1g
+let g = real(-i(vsensemirrordrain))
+let y = v(xheld.xcore.xamp.sense)
+let x = y + 1/g[0]
+wrdata stab_firstcm.txt x y
+alter @ifirstcm[acmag] = 0
+
+* phase 3 held: vbcm servo, opened at the servo input
+alter @iservo[acmag] = 1
+ac dec 20 0.1 1g
+let g = real(-i(vservoadrain))
+let y = v(xheld.xcore.xamp.replica)
+let x = y + 1/g[0]
+wrdata stab_servo.txt x y
+alter @iservo[acmag] = 0
 
 * phase 3 held, gates 160 mV under the autozero level
 alter vagp dc = $v_sh_gp

@@ -49,7 +49,8 @@ def _parser():
     startup.add_argument("--last", type=int, default=20, help="last clock of the window, also the final sample")
 
     stability = benches.add_parser("stability")
-    stability.add_argument("--loop", action="append", required=True, metavar="NAME=FILE")
+    stability.add_argument("--loop", action="append", required=True, metavar="NAME=FILE",
+                           help="a loop file; every other stab_NAME.txt in the run folder is measured as NAME too")
     stability.add_argument("--drop", action="append", default=[], metavar="NAME=REFERENCE,SHIFTED",
                            help="print NAME_gain_drop_db, the low-frequency loop gain lost from one loop to another")
     return parser
@@ -72,15 +73,30 @@ def _run(args, folder):
     raise ValueError(args.bench)
 
 
+def _other_loops(loops, folder):
+    """stab_NAME.txt files in the run folder that no --loop names, as NAME=FILE."""
+    named = {loop.partition("=")[2] for loop in loops}
+    files = sorted(path.name for path in folder.glob("stab_*.txt") if path.name not in named)
+    return [f"{file.removeprefix('stab_').removesuffix('.txt')}={file}" for file in files]
+
+
 def _run_stability(loops, drops, folder):
-    """Each loop stands alone, so a failed loop prints nothing and the rest still print."""
+    """Each loop stands alone, so a failed loop prints nothing and the rest still print.
+
+    Loops that the deck writes beyond those named on the command line are
+    measured after them, so that adding a loop to the deck needs no new argument.
+    """
     failed = False
     gains = {}
-    for loop in loops:
+    seen = set()
+    for loop in [*loops, *_other_loops(loops, folder)]:
         name, separator, file = loop.partition("=")
         try:
             if not separator or not name or not file:
                 raise MeasureError(f"--loop wants NAME=FILE, got '{loop}'")
+            if name in seen:
+                raise MeasureError(f"loop {name} is given twice")
+            seen.add(name)
             figures = measure_loop(name, folder / file)
         except MeasureError as error:
             print(f"measure stability: {error}", file=sys.stderr)

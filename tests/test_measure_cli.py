@@ -81,9 +81,47 @@ def test_stability_prints_each_good_loop(tmp_path, synth, capsys, monkeypatch):
     assert main(["stability", "--loop", "dm=stab_dm.txt", "--loop", "cm=stab_cm.txt"]) == 1
     output = capsys.readouterr()
     values = figures(output.out)
-    assert list(values) == ["pm_dm_deg", "fc_dm_mhz", "dcgain_dm_db"]
+    assert list(values) == ["pm_dm_deg", "fc_dm_mhz", "dcgain_dm_db", "gm_dm_db"]
     assert values["fc_dm_mhz"] == pytest.approx(0.91, rel=0.02)
     assert "loop cm" in output.err and "positive feedback" in output.err
+
+
+def write_three_poles(path, synth):
+    frequency = np.logspace(0, 9, 181)
+    loop = 300 / ((1 + 1j * frequency / 1e3) * (1 + 1j * frequency / 1e6) * (1 + 1j * frequency / 1e7))
+    vx = 1 / (1 + loop)
+    synth.write(path, {"frequency": frequency, "v(x)": vx, "v(y)": vx - 1})
+
+
+def test_stability_measures_loops_the_deck_adds(tmp_path, synth, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_three_poles(tmp_path / "stab_dm.txt", synth)
+    write_three_poles(tmp_path / "stab_servo.txt", synth)
+    write_three_poles(tmp_path / "stab_firstcm.txt", synth)
+
+    assert main(["stability", "--loop", "dm=stab_dm.txt"]) == 0
+    values = figures(capsys.readouterr().out)
+    assert [name for name in values if name.startswith("gm_")] == ["gm_dm_db", "gm_firstcm_db", "gm_servo_db"]
+    assert values["gm_servo_db"] == pytest.approx(31.29, abs=0.1)
+    assert values["pm_firstcm_deg"] == pytest.approx(values["pm_dm_deg"])
+
+
+def test_stability_fails_on_a_loop_given_twice_or_garbled(tmp_path, synth, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_three_poles(tmp_path / "dm.txt", synth)
+    write_three_poles(tmp_path / "stab_dm.txt", synth)
+    assert main(["stability", "--loop", "dm=dm.txt"]) == 1
+    output = capsys.readouterr()
+    assert "loop dm is given twice" in output.err
+    assert list(figures(output.out)).count("pm_dm_deg") == 1
+
+    (tmp_path / "stab_dm.txt").unlink()
+    (tmp_path / "stab_servo.txt").write_text("frequency v(x) v(x) v(y) v(y)\n1e3 1 0 oops 0\n")
+    assert main(["stability", "--loop", "dm=dm.txt"]) == 1
+    output = capsys.readouterr()
+    assert "stab_servo.txt" in output.err
+    values = figures(output.out)
+    assert "pm_dm_deg" in values and "pm_servo_deg" not in values
 
 
 def test_rejection_note_and_figures(tmp_path, synth, capsys, monkeypatch):

@@ -5,7 +5,7 @@ import pytest
 from scipy.optimize import brentq
 
 from measure import MeasureError
-from measure.stability import current_ratio, double_injection, margins, measure_loop, voltage_ratio
+from measure.stability import current_ratio, double_injection, gain_margin, margins, measure_loop, voltage_ratio
 
 FREQUENCY = np.logspace(0, 9, 181)
 
@@ -132,3 +132,86 @@ def test_missing_and_garbled_inputs(tmp_path, synth):
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(MeasureError, match="line 51 has 4 values, expected 5"):
         measure_loop("cm", path)
+
+
+def phase_crossing(gain, poles_hz):
+    """Frequency where the phase of a DC gain over real poles reaches -180 degrees, and the margin there."""
+    loop = poles_loop(gain, poles_hz)
+    excess = lambda exponent: sum(math.degrees(math.atan(10**exponent / pole)) for pole in poles_hz) - 180
+    frequency = 10 ** brentq(excess, 0, 9)
+    return frequency, -20 * math.log10(abs(loop(frequency)))
+
+
+@pytest.mark.parametrize(
+    "gain, poles_hz",
+    [(300.0, [1e3, 1e6, 1e7]), (3e3, [1e3, 1e6, 3e6]), (1e4, [1e3, 1e4, 1e5])],
+    ids=["wide", "narrow", "unstable"],
+)
+def test_gain_margin_against_the_poles(gain, poles_hz, tmp_path, synth):
+    frequency, margin = phase_crossing(gain, poles_hz)
+    vx, vy = injected(poles_loop(gain, poles_hz)(FREQUENCY))
+    figures = measure_loop("servo", write_loop(tmp_path, synth, "stab_servo.txt", vx, vy))
+
+    assert figures["gm_servo_db"] == pytest.approx(margin, abs=0.1)
+    assert gain_margin(FREQUENCY, voltage_ratio(vx, vy))["phase_crossover_hz"] == pytest.approx(frequency, rel=0.01)
+    assert not figures.notes
+
+
+def test_unstable_gain_margin_is_negative():
+    assert phase_crossing(1e4, [1e3, 1e4, 1e5])[1] < -30
+    assert 25 < phase_crossing(300.0, [1e3, 1e6, 1e7])[1] < 40
+
+
+@pytest.mark.parametrize("first_db, second_db", [(12.0, 6.0), (6.0, 12.0)])
+def test_least_of_several_crossings_is_taken(first_db, second_db):
+    # T crosses -180 degrees going down, comes back up through it, and goes down again
+    frequency = np.array([1e2, 1e3, 1e4, 1e5, 1e6, 1e7, 1e8])
+    phase = np.array([0.0, -170.0, -190.0, -170.0, -170.0, -190.0, -200.0])
+    magnitude_db = np.array([60.0, -first_db, -first_db, -first_db - 1, -second_db, -second_db, -40.0])
+    loop_gain = 10 ** (magnitude_db / 20) * np.exp(1j * np.radians(phase))
+
+    result = gain_margin(frequency, loop_gain)
+    assert result["gain_margin_db"] == pytest.approx(min(first_db, second_db))
+    at = 10**3.5 if first_db < second_db else 10**6.5
+    assert result["phase_crossover_hz"] == pytest.approx(at, rel=1e-6)
+
+
+def test_crossing_is_interpolated_on_log_axes():
+    frequency = np.array([1e3, 1e6, 1e7])
+    phase = np.array([0.0, -150.0, -200.0])
+    magnitude_db = np.array([40.0, -10.0, -30.0])
+    result = gain_margin(frequency, 10 ** (magnitude_db / 20) * np.exp(1j * np.radians(phase)))
+
+    assert result["phase_crossover_hz"] == pytest.approx(10**6.6)
+    assert result["gain_margin_db"] == pytest.approx(22.0)
+
+
+def test_no_phase_crossing_gives_a_lower_bound_with_a_note(tmp_path, synth):
+    loop = poles_loop(1e4, [100.0, 2e6])(FREQUENCY)
+    vx, vy = injected(loop)
+    figures = measure_loop("firstcm", write_loop(tmp_path, synth, "stab_firstcm.txt", vx, vy))
+
+    assert figures["gm_firstcm_db"] == pytest.approx(-20 * math.log10(abs(loop[-1])), abs=1e-6)
+    assert len(figures.notes) == 1
+    assert "never reaches -180" in figures.notes[0] and "lower bound" in figures.notes[0]
+    assert figures.lines()[0].startswith("# loop firstcm")
+
+
+def test_no_gain_margin_when_the_tail_does_not_fall(tmp_path, synth):
+    # a flat tail above the crossover: no phase crossing and nothing to bound the margin by
+    loop = poles_loop(1e4, [100.0])(FREQUENCY) + 0.05 * (1 + 1j * FREQUENCY / 1e8)
+    vx, vy = injected(loop)
+    with pytest.raises(MeasureError, match="not falling"):
+        gain_margin(FREQUENCY, loop)
+
+    figures = measure_loop("cm", write_loop(tmp_path, synth, "stab_cm.txt", vx, vy))
+    assert "gm_cm_db" not in figures
+    assert figures["pm_cm_deg"] == pytest.approx(margins(FREQUENCY, loop)["phase_margin_deg"])
+    assert "no gain margin" in figures.notes[0]
+
+
+def test_gain_margin_fails_on_a_zero():
+    loop = poles_loop(1e4, [100.0, 2e6])(FREQUENCY)
+    loop[40] = 0
+    with pytest.raises(MeasureError, match="zero"):
+        gain_margin(FREQUENCY, loop)
