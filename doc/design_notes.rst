@@ -120,3 +120,60 @@ Held-state DC levels wrong with 1 TOhm anchors
    start at 1 kHz. cmctl still moved by 1.1 mV, which the output common-mode gain of about 600
    turned into a railed output, so its anchor level follows a slow bench servo that holds the
    output common mode at the running converter's level.
+
+Inner loops in the stability testbench
+--------------------------------------
+
+Besides the differential and common-mode loops, the amplifier closes two loops of its own. The
+first-stage common-mode loop runs from the first-stage outputs through the sense pair and the
+sense mirror to the load gates. The vbcm servo compares the second-stage replica with vdd/2 and
+sets vbcm, which drives the replica source. The stability testbench measures both with the
+switches held in the third-phase state, at the same levels as the differential and common-mode
+loops.
+
+Both loops lie inside the amplifier cell, so there is no node we can split for a series
+injection. Each loop is opened at the gate transconductance g of one transistor instead. A test
+current i placed across the transistor, drain to source, acts like a source of i/g in series with
+its gate, so T = -v_g / (v_g + i/g) is the return ratio of that transconductance. The first-stage
+loop is opened at the sense mirror, whose gate sits on the diode-connected sense node, and the
+servo at the servo input transistor on the replica node. The transconductance at a transistor's
+terminals is 0.01 to 0.05 % below the gm that the model reports. With the servo's loop gain near
+97 dB that error alone turned T negative below 10 Hz, so the testbench reads g from a copy of each
+transistor biased at the held levels, and a unit test keeps the copies equal to the amplifier's
+devices. The servo's dominant pole is near 10 Hz, so both sweeps start at 0.1 Hz. The testbench
+reaches the amplifier's nets loadgate, sense, servomirror, servotail and replica by name, so the
+drawn amplifier must keep those names in its extracted netlist.
+
+As a check of the method, the differential and common-mode loops opened the same way (at the
+input pair and at the output current sources) gave 88.8 and 85.4 degrees of phase margin, against
+88.0 and 86.1 degrees from the double injection. That was one run at tt of a modified copy of the
+testbench at commit 5611ce0, on the schematic, and it is not part of the testbench.
+
+Gain margin is now printed for every loop. It is the least attenuation of T where its phase passes
+-180 degrees (or -180 plus a multiple of 360). When the phase never gets there, the attenuation at
+the top of the sweep is printed as a lower bound, with a note. When the magnitude of T is not falling
+there either, no gain margin is printed. The common-mode loop is such a case, because the
+magnitude of its double-injection T rises again above 300 MHz.
+
+The project's own rows hold both inner loops to at least 45 degrees of phase margin and 10 dB of
+gain margin at every corner, the floor we use for loops inside a block. The figures below are from
+``signoff sim signoff/springmass.toml stability --corner CORNER --samples 0`` at commit 4a65db0,
+on the schematic.
+
+===================================================  ======  ======  ======
+Figure                                               tt      slow    fast
+===================================================  ======  ======  ======
+First-stage common-mode loop, phase margin (deg)     90.8    89.2    91.4
+First-stage common-mode loop, gain margin (dB)       22.6    23.7    22.6
+First-stage common-mode loop, crossover (MHz)        3.17    3.46    2.85
+First-stage common-mode loop, gain at 0.1 Hz (dB)    24.5    25.9    22.8
+vbcm servo, phase margin (deg)                       61.4    67.0    54.8
+vbcm servo, gain margin (dB)                         18.0    18.3    17.7
+vbcm servo, crossover (MHz)                          0.65    0.63    0.67
+vbcm servo, gain at 0.1 Hz (dB)                      97.5    97.7    96.9
+===================================================  ======  ======  ======
+
+The servo's gain margin falls in the flat region above its nulling-resistor zero, with the phase
+crossing at 16 to 19 MHz, and agrees with the 12 to 19 dB of the block runs. The first-stage loop
+shows 22.6 to 23.7 dB, more than the 18 dB of the block runs, and we have not traced the
+difference. The two sweeps add about 10 s of CPU to each stability run.
