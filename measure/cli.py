@@ -76,11 +76,15 @@ def _run_stability(loops, drops, folder):
     """Each loop stands alone, so a failed loop prints nothing and the rest still print."""
     failed = False
     gains = {}
+    seen = set()
     for loop in loops:
         name, separator, file = loop.partition("=")
         try:
             if not separator or not name or not file:
                 raise MeasureError(f"--loop wants NAME=FILE, got '{loop}'")
+            if name in seen:
+                raise MeasureError(f"loop {name} is given twice")
+            seen.add(name)
             figures = measure_loop(name, folder / file)
         except MeasureError as error:
             print(f"measure stability: {error}", file=sys.stderr)
