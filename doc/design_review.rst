@@ -115,3 +115,46 @@ Second review
        is taken by the Miller capacitor, connected from each first-stage output to its output
        through the nulling resistor in every phase. There is no separate switched CH.
      - stability testbench (phase-3 loop), noise testbench (amplifier terms)
+
+Review of the landed design
+---------------------------
+
+The review read the five cells, the testbenches, the noise testbench and a converter run at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R6. The noise floor referred its charges through a CI of 31.5 fF taken from the
+       single-ended reset noise, where the measured gain implies 37.6 fF, so the floor read
+       0.181 aF/rtHz instead of about 0.21.
+     - serious
+     - The noise testbench runs its own gain run and refers every charge sampled at the output
+       through the CI that the gain gives. Ctotal comes from the RNSF-off shift through that CI.
+       The reset state reads the differential noise, because the single-ended reading carried
+       common-mode noise from the shared rotor, CCM plate and vcmo (see the design notes).
+     - noise row at every corner (0.213, 0.204 and 0.224 aF/rtHz at tt, slow and fast), and a
+       measure test that a CI 20 % off moves the floor by more than 15 %
+   * - R7. The gain has about 3 % to spare at each end, and coupling that layout adds from a
+       summing node to its own output adds to CI at every corner.
+     - serious
+     - The coupling is budgeted at 0.3 fF per side, and the outputs are routed away from the
+       summing nodes and CI's top plate. The gain's movement with the sensor's static
+       capacitance and parasitics 10 % off nominal is recorded in the design notes.
+     - gain row on the extracted core, gain testbench runs with the sensor values off nominal
+   * - R8. The first-stage common-mode loop and the vbcm servo were shown stable only in block
+       runs.
+     - serious
+     - The stability testbench opens each at one transistor's transconductance in the
+       third-phase state and prints its phase and gain margins. Own rows hold them to 45 degrees
+       and 10 dB at every corner.
+     - stability testbench (first-stage loop 89.2 to 91.4 degrees and 22.6 to 23.7 dB, servo
+       54.8 to 67.0 degrees and 17.7 to 18.4 dB, schematic)
+   * - R9. Clock-generator gates at the default size gave no reason.
+     - minor
+     - Each such gate carries its reason.
+     - reading of the clock generator cell
