@@ -3,7 +3,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: typical test unit signoff deps clean
+.PHONY: typical test unit signoff crossings deps clean
 
 # whole converter at the typical corner, figures printed
 typical: deps
@@ -20,6 +20,10 @@ signoff: deps
 		echo "== signoff run $$config"; \
 		signoff run $$config || status=1; \
 	done; exit $$status
+
+# once-only sweep at the crossings of the supply, temperature and process ranges, outside CI
+crossings: deps
+	signoff run sweeps/crossings.toml -j 4
 
 deps:
 	@for tool in ngspice signoff; do \
