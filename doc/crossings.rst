@@ -276,11 +276,11 @@ Rejection at ss_rclow_hot
    ss_rclow_cold. The phase lines saved by the settling testbench show the first phase 2 at 15.3 us
    at ss_rclow_hot and at 11.4 us or earlier at the other crossings. The frame sampled at 14 us,
    the first that the rejection measure keeps, has no noise integration, so RNSF cannot act in it
-   and the RNSF-on output moves there by 188 mV, as much as with RNSF off. From the next frame on the RNSF-on shift
-   is 0.8 to 1.3 mV, and the same waveforms measured with four warm-up frames give 46.8 dB. After a
-   real supply ramp the held level starts from zero. A copy of the startup deck at ss_rclow_hot
-   with the phase lines saved showed phase 2 from the first clock (schematic, same commit, deck not
-   committed).
+   and the RNSF-on output moves there by 188 mV, as much as with RNSF off. From the next frame on
+   the RNSF-on shift is 0.8 to 1.3 mV, and the same waveforms measured with four warm-up frames
+   give 46.8 dB. After a real supply ramp the held level starts from zero. A copy of the startup
+   deck at ss_rclow_hot with the phase lines saved showed phase 2 from the first clock (schematic,
+   same commit, deck not committed).
 
 Not run
 -------
