@@ -13,15 +13,18 @@ verr verr 0 0
 * +32 and -32 fF frames, changed early in phase 1a
 vdcf dcf 0 pwl(0 32 {period/2+100n} 32 {period/2+101n} -32 {1.5*period+100n} -32 {1.5*period+101n} 32
 + {2.5*period+100n} 32 {2.5*period+101n} -32 {3.5*period+100n} -32 {3.5*period+101n} 32
-+ {4.5*period+100n} 32 {4.5*period+101n} -32)
++ {4.5*period+100n} 32 {4.5*period+101n} -32 {5.5*period+100n} -32 {5.5*period+101n} 32)
 
 xbench clk rnsf_en dcf verr outp outn valid vdd vddb vss testbench
 * cmctl and the outputs start near their settled levels at each corner, so that the sense
 * capacitors hold their settled charge and the warm-up is short (startup covers power-up)
+* The timer's held level and ramp start empty, as after power-up. From the operating point
+* the held level sits near the top of its range and the timer can lock one frame late.
 .ic v(xbench.xdut.cmctl)={0.461 + 1.97*(vdd - 1.71)} v(outp)={vdd/2} v(outn)={vdd/2}
++ v(xbench.xdut.xclock.held)=0 v(xbench.xdut.xclock.ramp)=0
 
 .save v(valid) v(outp) v(outn) v(dcf) v(xbench.xdut.az) v(xbench.xdut.rst) v(xbench.xdut.p2)
-.tran 10n {6.5*period}
+.tran 10n {7.5*period}
 
 .control
 set wr_singlescale
