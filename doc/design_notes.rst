@@ -172,6 +172,7 @@ Gain margin against the sensor and against layout
    0.5 fF costs 1.3 % of gain. We budget 0.3 fF per side. The outputs are routed away from the
    summing nodes, CI's top plate and the gate wiring, and the extracted coupling is checked
    before the core is signed off. CI is re-centred on the extracted gain if the gain moves.
+
 Noise estimate
 --------------
 
@@ -188,7 +189,7 @@ the differential gain is 2 (vref + dVcm) / CI. At tt, 29.49 mV/fF with 0.554 V o
 node sees in the same way. The RNSF-off shift for the 2 mV reset-reference error then gives the
 summing-node capacitance, Ctotal = shift x CI / 2 mV, which is 3.37 pF at tt.
 
-============  ================================================  ===========
+============  ================================================  ==================
 Charge        Reading                                           Capacitance
 ============  ================================================  ==================
 reset         v(hinp,hinn) in the reset state                   Ctotal
@@ -277,7 +278,7 @@ Reset .noise read 2.83 pF on a 3.4 pF summing node
    CI and CNI bottom-plate switches, bias tree           2.6              1.8
    the rest                                              0.1              0
    ====================================================  ===============  ================
-=======
+
 Inner loops in the stability testbench
 --------------------------------------
 
