@@ -334,3 +334,116 @@ The servo's gain margin falls in the flat region above its nulling-resistor zero
 crossing at 16 to 19 MHz, and agrees with the 12 to 19 dB of the block runs. The first-stage loop
 shows 22.6 to 23.7 dB, more than the 18 dB of the block runs, and we have not traced the
 difference. The two sweeps add about 10 s of CPU to each stability run.
+
+CMFB layout
+-----------
+
+The CMFB is drawn by ``draw_cmfb`` in the layout script. Side p lies left of a vertical axis and
+side n is its exact mirror image, because every device, capacitor and wire of side n is drawn
+from side p's coordinates with x negated. Each side has its four transmission gates in two rows.
+The NMOS row stands on the vss bar and the PMOS row is flipped above it, with its taps under the
+vdd bar and one n-well over both sides. The gates reach the four phase buses on met3 over the
+rows. Above the vdd bar, nine met3 tracks carry vcmo, vbcm, outp, cmctl, outn, the refresh plates
+and two vss shields. The sense capacitors sit above the tracks next to the axis, the refresh
+capacitors outside them, and the two vbcm hold capacitors below the vss bar. The block is
+65.86 x 59.58 um. The schematic needed no change, since it matches the drawing as it stands and
+carries no estimated wire loads.
+
+==============================  =====================  =======================
+Ports                           Edge                   Layer
+==============================  =====================  =======================
+outp, outn, cmctl, vbcm         left (amplifier side)  met3 track ends
+vcmo, cmc, cmc_b, cmp, cmp_b    right                  met3 track and bus ends
+vdd, vss                        bars across the block  met1, labelled at left
+==============================  =====================  =======================
+
+outp and outn each run on a track between cmctl and a vss shield, and the outp track is drawn as
+far past the axis as outn has to go to reach side n. Both outputs therefore see the same
+neighbours over the same length, and the sense capacitors' top plates meet their tracks at mirror
+positions.
+
+The table gives the extraction of commit b9b815b (``signoff extract signoff/cmfb.toml cmfb``,
+capacitance only). Magic also extracts a fringe between each MIM's plates and from each plate to
+the substrate, which it adds beside the kit's model of the capacitor. For a bare kit cell this
+fringe is 9.2 fF between the plates of a sense capacitor, 26.7 fF for a refresh capacitor and
+43.9 fF for a hold capacitor. The third column removes that part and leaves the wiring.
+
+=========  ==============  ====================  ===========
+Net        Extracted (fF)  Capacitors' own (fF)  Wiring (fF)
+=========  ==============  ====================  ===========
+outp       20.55           10.22                 10.33
+outn       20.67           10.22                 10.45
+cmctl      40.71           25.84                 14.87
+vbcm       104.78          92.46                 12.32
+=========  ==============  ====================  ===========
+
+outp carries 0.12 fF less than outn, and their couplings to cmctl (12.76 and 12.75 fF) agree
+within 0.01 fF.
+
+Refresh testbench
+   ``benches/cmfb_block.sp`` holds both outputs 50 mV above vcmo through 10 kOhm, with the 1 pF
+   samplers as load, precharges the refresh capacitors and runs one 600 ns refresh from gates
+   like the clock generator's. It reads the error on the sense capacitors (output common mode
+   less cmctl less the vcmo to vbcm difference) before the refresh and at its end, with the
+   switches still on, and runs again with the error 50 mV the other way. The difference of the
+   two runs cancels the switches' channel charge. The fraction of the error removed is ideally
+   Cr/(Cr + Cs) = 0.75.
+
+   In the converter the common-mode loop holds cmctl and moves the outputs, so the amplifier's
+   load gates take no part in the refresh. The testbench holds the outputs instead and leaves
+   cmctl with only the block's own capacitance and a 1 GOhm anchor. The island of cmctl and the
+   two refresh bottom plates then has 30.5 fF to ground in the extraction, against 1.68 pF of
+   sense and refresh capacitance with their fringe, and that lowers the fraction by 1.8 % at tt.
+   The plate fringe lowers the ratio itself by 0.5 %. On the schematic the switch junctions
+   already take 0.5 %.
+
+   The row holds the fraction between 0.72 and 0.78 at every corner. We allow the layout 3 % of
+   the schematic's fraction, shared by the plate fringe and the island's capacitance to ground,
+   the two things that the drawing controls here. That gives 0.746 x 0.97 = 0.72. The MIM corners move the schematic's
+   fraction by under 0.1 %, because the edge term differs little between the 9.85 and 17.17 um
+   plates, and the mismatch of plates this large is below 0.05 %. A fraction above 0.78 can only
+   come from wrong capacitor sizes. The drawn block uses 2.2 % at tt and 2.5 % at the fast
+   corner, where the MIM is 15 % smaller while the extracted parasitics stay the same. The
+   start-up row on the whole converter judges whether the loop is fast enough, and this row
+   checks that the drawn block keeps the ratio that the design chose. The figures are from
+   ``signoff sim signoff/cmfb.toml cmfb_block --corner CORNER --samples 0`` at commit b9b815b,
+   with and without ``--schematic``.
+
+   ========================================  =======  =======  =======
+   Figure                                    tt       slow     fast
+   ========================================  =======  =======  =======
+   Refresh fraction, extracted               0.7296   0.7315   0.7270
+   Refresh fraction, schematic               0.7459   0.7460   0.7454
+   Channel-charge offset, extracted (mV)     -0.41    -0.38    0.63
+   ========================================  =======  =======  =======
+
+   Mismatch was not simulated, and the converter has not yet been run with the extracted CMFB.
+
+PMOS tap implants 0.33 um apart
+   Each PMOS from the drawing function carries its own nsdm around its tap, and the columns stand 2.2 um apart,
+   which left 0.33 um where the rule asks for 0.38 um. One nsdm strip now covers the whole tap
+   row.
+
+met3 spacing errors at vias onto tracks and buses
+   The via drawing stretches a square met3 pad to its minimum area along x or along y, depending
+   on the rounding of its corners, so some pads came out 0.73 um tall and reached the next track.
+   The tracks are now 0.9 um apart and the buses and the hold-capacitor via are placed so that a
+   pad of either orientation keeps 0.3 um.
+
+Hold capacitors too close to the vbcm via
+   The vbcm via down to the hold capacitors, with its met3 pad stretched along y, came within
+   1.2 um of their bottom-plate outline (capm.2b_a in the KLayout deck) and within 1.34 um of
+   their capm (capm.11 in Magic). The hold capacitors moved down by 0.5 um, and the pad now lies
+   1.8 um from their capm.
+
+outp and outn 0.77 fF apart in the first drawing
+   The next track out from outp was vbcm and from outn the refresh plate, and outn's track was
+   4.6 um longer to reach side n. The extraction gave 18.60 fF on outp and 19.37 fF on outn, with
+   1.5 fF from outp to vbcm and none from outn. With vss shields beside both, the two still
+   differed by 0.85 fF, most of it from outn's extra length beside cmctl. Drawing the outp track
+   as far as outn's brought the difference to 0.12 fF.
+
+A single refresh read 0.758 on the schematic
+   With one sign of error the switches' channel charge adds a fixed offset of about 1 mV to the
+   error left after the refresh, which read as a larger fraction at tt. Running both signs and
+   taking the difference gives 0.746, and the mean of the two runs reports the offset.
