@@ -366,16 +366,18 @@ def cmfb_side(drawing, top, side, parts, taps):
     y = onto("rop", x, "met3", "met4")
     wire("met4", [(x, y), (x, refresh_top.y1 + 0.6)], 0.6)
 
-    # hold capacitor's bottom plate up to the vss bar
-    y_vss = CMFB_VSS[0] + 0.35
-    wire("met4", [(hold_bottom.cx, hold_bottom.y2 - 0.6), (hold_bottom.cx, y_vss)], hold_bottom.x2 - hold_bottom.x1)
-    via(hold_bottom.cx, y_vss, "met1", "met4")
+    # hold capacitor's bottom plate up to the vss bar, low in the bar so that the via's met3 pad
+    # stays clear of the cmc bus
+    x, y = hold_bottom.cx, CMFB_VSS[0] + 0.35
+    wire("met4", [(x, hold_bottom.y2 - 0.6), (x, y)], hold_bottom.x2 - hold_bottom.x1)
+    via(x, y, "met1", "met4")
 
     # transmission gates, NMOS below and PMOS flipped above with its tap on top
     for net, distance, plate, nbus, pbus in CMFB_SWITCHES:
         n_at = cmfb_place(top, side, nfet, -distance, 0)
         p_at = cmfb_place(top, side, pfet, -distance, CMFB_PFET_Y, flip=True)
-        n, p = ({k: transformed(box, at) for k, box in pins.items()} for pins, at in ((npins, n_at), (ppins, p_at)))
+        n = {k: transformed(box, n_at) for k, box in npins.items()}
+        p = {k: transformed(box, p_at) for k, box in ppins.items()}
 
         # gates up to met3 and onto their buses
         for gate, bus in ((n["g"], nbus), (p["g"], pbus)):
