@@ -371,14 +371,14 @@ fringe is 9.2 fF between the plates of a sense capacitor, 26.7 fF for a refresh 
 =========  ==============  ====================  ===========
 Net        Extracted (fF)  Capacitors' own (fF)  Wiring (fF)
 =========  ==============  ====================  ===========
-outp       20.55           10.22                 10.33
-outn       20.67           10.22                 10.45
-cmctl      40.71           25.84                 14.87
-vbcm       104.78          92.46                 12.32
+outp       20.02           10.22                 9.80
+outn       20.14           10.22                 9.93
+cmctl      40.20           25.84                 14.36
+vbcm       104.46          92.46                 12.00
 =========  ==============  ====================  ===========
 
-outp carries 0.12 fF less than outn, and their couplings to cmctl (12.76 and 12.75 fF) agree
-within 0.01 fF.
+outp carries 0.12 fF less than outn, and their couplings to cmctl (12.40 fF each) agree within
+0.01 fF.
 
 Refresh testbench
    ``benches/cmfb_block.sp`` holds both outputs 50 mV above vcmo through 10 kOhm, with the 1 pF
@@ -392,7 +392,7 @@ Refresh testbench
    In the converter the common-mode loop holds cmctl and moves the outputs, so the amplifier's
    load gates take no part in the refresh. The testbench holds the outputs instead and leaves
    cmctl with only the block's own capacitance and a 1 GOhm anchor. The island of cmctl and the
-   two refresh bottom plates then has 30.5 fF to ground in the extraction, against 1.68 pF of
+   two refresh bottom plates then has 30.9 fF to ground in the extraction, against 1.68 pF of
    sense and refresh capacitance with their fringe, and that lowers the fraction by 1.8 % at tt.
    The plate fringe lowers the ratio itself by 0.5 %. On the schematic the switch junctions
    already take 0.5 %.
