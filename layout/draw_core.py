@@ -319,7 +319,7 @@ RNSF_GATES = {
 # vertical phase lines on met3
 RNSF_LINES = {
     "rst": 0.9, "az": 1.6,
-    "nbs": 128.1, "nbr": 128.8,
+    "nbs": 128.8, "nbr": 129.5,
     "p12": 159.4, "p13": 160.1, "n13": 160.8,
     "p12_b": 163.6, "p13_b": 164.3, "n13_b": 165.0,
     "p3": 168.7, "p2": 169.4, "n2": 170.1,
@@ -330,7 +330,7 @@ RNSF_L_P12, RNSF_L_P3 = 2.3, 3.0
 
 # vertical rails: met2 unless noted
 RNSF_ROTOR, RNSF_VREF, RNSF_INP_RAIL, RNSF_L_VSS = 6.2, 6.9, 7.6, 8.6     # L_VSS on met3
-RNSF_GAP_VSS, RNSF_GAP_VREF, RNSF_NCB, RNSF_NCB_STACK = 129.5, 132.0, 132.7, 134.0
+RNSF_GAP_VSS, RNSF_GAP_VREF, RNSF_NCB, RNSF_NCB_STACK = 128.1, 132.0, 132.7, 134.0     # GAP_VSS on met3, shields the COSA edge
 RNSF_ARRAY_VSS = RNSF_ARRAY - RNSF_COLUMN + 1.7
 RNSF_ENTRY = 158.6
 RNSF_TG_X = (162.0, 166.2, 171.3, 175.5)
@@ -366,9 +366,9 @@ def rnsf_side(drawing, top, parts, s):
     # COSA row, gate bus and summing-node bus
     for x in RNSF_COSA:
         drawing.place(top, parts["cosa"][0], x, s * RNSF_COSA_Y, mirror_x=mirror)
-        drawing.rect(top, "met4", Box(x - 2, s * 24.0, x + 2, s * (RNSF_GATE - 0.4)))
+        drawing.rect(top, "met4", Box(x - 2, s * 24.0, x + 2, s * RNSF_GATE))
         drawing.via(top, x + 10.7, s * RNSF_INP, "met2", "met3", 1, 3)
-    drawing.rect(top, "met4", Box(RNSF_COSA[0] - 11.64, s * (RNSF_GATE - 0.5), RNSF_RIGHT, s * (RNSF_GATE + 0.5)))
+    drawing.rect(top, "met4", Box(RNSF_COSA[0] - 11.64, s * (RNSF_GATE - 0.3), RNSF_RIGHT, s * (RNSF_GATE + 0.3)))
     drawing.rect(top, "met2", Box(RNSF_INP_RAIL - 0.15, s * (RNSF_INP - 0.5), 131.335, s * (RNSF_INP + 0.5)))
 
     # CCM, top plate down to the summing-node bus
@@ -380,7 +380,8 @@ def rnsf_side(drawing, top, parts, s):
     # CI, CNI and CNC units of the common-centroid array
     for name, pitches in RNSF_UNITS.items():
         y = s * pitches * RNSF_ROW
-        drawing.place(top, parts["unit"][0], RNSF_ARRAY, y, mirror_x=mirror)
+        # the unit's top-plate pad faces the channel that its wire leaves by
+        drawing.place(top, parts["unit"][0], RNSF_ARRAY, y, mirror_x=mirror != (name == "cnc"))
         drawing.via(top, RNSF_ARRAY + 1.7, y, "met2", "met3")
         drawing.rect(top, "met2", Box(RNSF_ARRAY + 1.55, y - 0.15, RNSF_ENTRY + 0.15, y + 0.15))
         drawing.via(top, RNSF_ENTRY, y, "met1", "met2")
@@ -479,7 +480,7 @@ def rnsf_side(drawing, top, parts, s):
     drawing.pin(top, "met1", Box(RNSF_RIGHT - 0.5, source.y1, RNSF_RIGHT, source.y2), "firstp" if s > 0 else "firstn")
     body = switch["b"]
     drawing.rect(top, "met1", Box(181.0, body.cy, 181.4, s * RNSF_VSS_BAR))
-    drawing.pin(top, "met4", Box(RNSF_RIGHT - 0.5, s * (RNSF_GATE - 0.5), RNSF_RIGHT, s * (RNSF_GATE + 0.5)),
+    drawing.pin(top, "met4", Box(RNSF_RIGHT - 0.5, s * (RNSF_GATE - 0.3), RNSF_RIGHT, s * (RNSF_GATE + 0.3)),
                 "gatep" if s > 0 else "gaten")
 
     # bars
@@ -498,21 +499,42 @@ def rnsf_dummies(drawing, top, unit):
     """Dummy units all round the array, both plates on vss."""
     columns = [RNSF_ARRAY - RNSF_COLUMN, RNSF_ARRAY, RNSF_ARRAY + RNSF_COLUMN]
     rows = [(r - 3.5) * RNSF_ROW for r in range(8)]
-    strap = unit[1]["t"]
+    pad = unit[1]["t"]
     for row in rows:
+        band = Box(0, row + pad.y1, 0, row + pad.y2) if row > 0 else Box(0, row - pad.y2, 0, row - pad.y1)
         for column in columns:
             if column == RNSF_ARRAY and abs(row) < 3 * RNSF_ROW:
                 continue
             drawing.place(top, unit[0], column, row, mirror_x=row < 0)
-            drawing.rect(top, "met4", Box(column + strap.x1, row - 0.5, column + 2.7, row + 0.5))
+            drawing.rect(top, "met4", Box(column + pad.x1, band.y1, column + 2.7, band.y2))
+        if abs(row) > 3 * RNSF_ROW:
+            for left, right in zip(columns, columns[1:]):
+                drawing.rect(top, "met4", Box(left + 2.7, band.y1, right + pad.x1 + 0.1, band.y2))
         drawing.via(top, RNSF_ARRAY_VSS, row, "met2", "met3")
     for row in rows[:-1]:
         x = columns[2]
         drawing.rect(top, "met4", Box(x + 2.52, row + 2.0, x + 3.0, row + RNSF_ROW - 2.0))
-    for row in (rows[0], rows[-1]):
-        for left, right in zip(columns, columns[1:]):
-            drawing.rect(top, "met4", Box(left + 2.7, row - 0.5, right + strap.x1 + 0.1, row + 0.5))
     rnsf_line(drawing, top, "met2", RNSF_ARRAY_VSS, -RNSF_VSS_BAR, RNSF_VSS_BAR)
+
+
+def rnsf_unit(drawing):
+    """The array's 4.18 um unit, its top-plate strap cut to a minimum-area pad at the upper edge.
+
+    Magic counts the strap's area and edges as coupling to the bottom plate, although capm lies
+    between them at the strap's own potential. On CI that coupling adds to CI at every corner.
+    """
+    cell, terminals = drawing.mim("rnsf_unit", 4.18, 4.18, coverage=1)
+    strap = terminals["t"]
+    pad = Box(strap.x1, strap.y2 - 0.73, strap.x2, strap.y2)
+    for layer in ("met4", "via3"):
+        shapes = cell.shapes(drawing.layer(layer))
+        for shape in list(shapes.each()):
+            box = shape.bbox()
+            on_strap = abs((box.left + box.right) / 2 * DBU - strap.cx) < 0.5
+            if on_strap and (layer == "met4" or box.bottom * DBU < pad.y1 + 0.065):
+                shapes.erase(shape)
+    drawing.rect(cell, "met4", pad)
+    return cell, {"t": pad, "c": terminals["c"]}
 
 
 def draw_rnsf_network(drawing):
@@ -520,7 +542,7 @@ def draw_rnsf_network(drawing):
     parts = {
         "cosa": drawing.mim("rnsf_cosa", 22.21, 22.21),
         "ccm": drawing.mim("rnsf_ccm", 12.1, 12.1, coverage=1),
-        "unit": drawing.mim("rnsf_unit", 4.18, 4.18, coverage=1),
+        "unit": rnsf_unit(drawing),
         "n1": drawing.mos("rnsf_n1", "n", 1, 0.15),
         "n2": drawing.mos("rnsf_n2", "n", 2, 0.15),
         "n042": drawing.mos("rnsf_n042", "n", 0.42, 0.15),
