@@ -334,3 +334,88 @@ The servo's gain margin falls in the flat region above its nulling-resistor zero
 crossing at 16 to 19 MHz, and agrees with the 12 to 19 dB of the block runs. The first-stage loop
 shows 22.6 to 23.7 dB, more than the 18 dB of the block runs, and we have not traced the
 difference. The two sweeps add about 10 s of CPU to each stability run.
+
+RNSF network layout
+-------------------
+
+The network is drawn by ``draw_rnsf_network`` in the layout script as one block of 188 x 76 um,
+mirrored about its horizontal centre line with side p above and side n below. From left to right
+it holds the reset and autozero switches of the summing nodes with the rotor and CCM drives between
+them, the two CCM plates, COSA as a 4 x 2 array (side p in the upper row), the plate-b switches of
+CNC, the CI, CNI and CNC array, the bottom-plate transmission gates, and at the right edge the
+autozero switches and the output short. The amplifier sits to the right.
+
+==========  ========================================================================
+Edge        Ports
+==========  ========================================================================
+left        inp, inn, rotor, vref, vrstp, vrstn
+right       gatep, gaten (met4), firstp, firstn (met1), outp, outn (met2)
+top         the 19 phase lines, on met3
+bottom      vcmo
+bars        vss and vdd, met1 bars along the top and bottom edges, labelled top left
+==========  ========================================================================
+
+CI, CNI and CNC of both sides form one column of six 4.18 um units (CNIp, CIp, CNCp, CNCn, CIn,
+CNIn from the top), so each p unit and its n partner lie point-symmetric about the array's centre.
+Eighteen dummy units of the same size surround the column with both plates on vss. Netgen drops
+them as shorted devices, so the schematic is unchanged. Top plates leave to the left through the
+channels between rows, and bottom plates leave to the right on met2 under the dummy column. The
+summing nodes therefore stay left of the array and the outputs right of it, about 25 um apart. The
+gate buses run along the top and bottom edges, and the output lines stay near the centre line.
+
+The block's own testbench holds the phase lines in the third-phase state with RNSF enabled. It
+stands in for an ideal amplifier by holding the gates and the summing nodes with sources, drives
+the outputs differentially at 10 kHz and reads the charge that the summing nodes take per volt of
+output. The row divides that by the same reading on a kit MIM of CI's schematic size in the same
+testbench. Extra CI lowers the gain and less CI raises it. With the worst 10 % sensor pairing the
+schematic gain keeps 1.1 % at the slow corner and 0.9 % at the fast one, so the row allows 0.991
+to 1.011. The schematic reads exactly 1.
+
+The figures below come from ``signoff run signoff/rnsf_network.toml`` (row) and
+``signoff extract signoff/rnsf_network.toml rnsf_network`` (capacitances) at commit 87400e3, on
+the extracted layout. Capacitances are per side and the same on both sides within 0.1 fF.
+
+==============================================  ========  ========  ========
+Figure                                          tt        slow      fast
+==============================================  ========  ========  ========
+CI seen by the outputs, over the schematic CI   1.0076    1.0066    1.0090
+CI seen by the outputs (fF)                     37.78     43.95     32.21
+==============================================  ========  ========  ========
+
+==========================================  =====================================================
+Extracted capacitance                       Value
+==========================================  =====================================================
+inp to outp, inn to outn, inp to outn       none extracted
+inp to cip                                  0.285 fF, 0.156 fF of it the unit's top-plate pad
+gatep to outp                               0.002 fF
+inp, all wiring                             243.0 fF: 179.7 fF to gatep (COSA's top-plate
+                                            straps), 53.0 fF to vss, 3.4 fF to vref, 3.2 fF to
+                                            ccmd, 1.5 fF to inn, the rest under 0.5 fF each
+gatep, all wiring                           197.5 fF: 179.7 fF to inp, 13.3 fF to vss, 1.4 fF
+                                            to gaten
+outp, all wiring                            11.8 fF: 4.8 fF to vss, 2.5 fF to vdd, 1.8 fF to
+                                            outn
+outn, all wiring                            11.5 fF
+==========================================  =====================================================
+
+Magic coupled CI's two plates by 1.97 fF
+   The kit generator covers a MIM's top plate with a met4 strap, and Magic counts the strap's
+   area and edges as coupling to the bottom plate, although capm lies between them at the strap's
+   own potential. On CI that 1.97 fF sat between inp and cip and added 5.2 % to CI at every
+   corner. A single unit extracted alone gave 1.89 fF with the generator's full strap, 0.68 fF
+   with its narrowest strap (contact coverage 1 %) and 0.16 fF with the strap cut to one
+   minimum-area pad at the edge where the wire leaves. Every array unit is now drawn that way, and
+   CNC's units are mirrored so that their pads face the centre channel. CCM uses the narrowest
+   strap. COSA keeps the full strap because its extra coupling lies in parallel with 4 pF.
+
+Summing nodes shorted to vss and vref in the first extraction
+   A via onto a vertical rail had a landing pad 0.64 um tall, which reached the body-tap rung 0.2
+   um below it on met1. Vias on rungs are now single cuts, and only the phase lines take tall pads.
+
+The nbs line coupled 2.26 fF onto each summing node
+   It ran 0.6 um from COSA's bottom plate (inp) for 22 um. The vss line of the plate-b switches now
+   runs next to COSA as a shield, which leaves 0.42 fF. That charge is common to both sides.
+
+Magic reported met3 spacing at a supply bar
+   The bar via of the vss line beside the plate-b switches had a horizontal landing pad that came
+   0.165 um from the nbr line. Bar vias on met3 lines now have vertical pads.
