@@ -360,7 +360,7 @@ CNIn from the top), so each p unit and its n partner lie point-symmetric about t
 Eighteen dummy units of the same size surround the column with both plates on vss. Netgen drops
 them as shorted devices, so the schematic is unchanged. Top plates leave to the left through the
 channels between rows, and bottom plates leave to the right on met2 under the dummy column. The
-summing nodes therefore stay left of the array and the outputs right of it, about 25 um apart. The
+summing nodes therefore stay left of the array and the outputs right of it, at least 25 um apart. The
 gate buses run along the top and bottom edges, and the output lines stay near the centre line.
 
 The block's own testbench holds the phase lines in the third-phase state with RNSF enabled. It

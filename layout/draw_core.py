@@ -328,9 +328,10 @@ RNSF_LINES = {
 }
 RNSF_L_P12, RNSF_L_P3 = 2.3, 3.0
 
-# vertical rails: met2 unless noted
-RNSF_ROTOR, RNSF_VREF, RNSF_INP_RAIL, RNSF_L_VSS = 6.2, 6.9, 7.6, 8.6     # L_VSS on met3
-RNSF_GAP_VSS, RNSF_GAP_VREF, RNSF_NCB, RNSF_NCB_STACK = 128.1, 132.0, 132.7, 134.0     # GAP_VSS on met3, shields the COSA edge
+# vertical rails on met2, the vss rails of the left edge and the gap on met3; the gap's vss rail
+# runs next to COSA as a shield for the plate-b phase lines
+RNSF_ROTOR, RNSF_VREF, RNSF_INP_RAIL, RNSF_L_VSS = 6.2, 6.9, 7.6, 8.6
+RNSF_GAP_VSS, RNSF_GAP_VREF, RNSF_NCB, RNSF_NCB_STACK = 128.1, 132.0, 132.7, 134.0
 RNSF_ARRAY_VSS = RNSF_ARRAY - RNSF_COLUMN + 1.7
 RNSF_ENTRY = 158.6
 RNSF_TG_X = (162.0, 166.2, 171.3, 175.5)
@@ -338,7 +339,7 @@ RNSF_TG_SUPPLY = (162.7, 167.1, 172.0, 176.4)      # vss, vdd, vss, vdd
 RNSF_VCMO = 167.9
 RNSF_OUT = {"outp": 177.2, "outn": 177.9}
 RNSF_OUT_RUN = 6.6
-RNSF_R_VSS, RNSF_R_VDD = 183.2, 186.9            # met3
+RNSF_R_VSS, RNSF_R_VDD = 183.2, 186.9     # met3
 
 
 def rnsf_place(drawing, top, device, x, y, mirror=False):
@@ -390,7 +391,8 @@ def rnsf_side(drawing, top, parts, s):
             track, start, end = 0.45, 1.8, 0.25
             left = RNSF_NCB_STACK - 0.365
         else:
-            track, start, end = (pitches + 0.5) * RNSF_ROW, (pitches * RNSF_ROW) + 1.5, (pitches + 0.5) * RNSF_ROW + 0.2
+            track = (pitches + 0.5) * RNSF_ROW
+            start, end = pitches * RNSF_ROW + 1.5, track + 0.2
             left = RNSF_COSA[-1] + 11.775
         strap = parts["unit"][1]["t"].moved(RNSF_ARRAY, 0)
         drawing.rect(top, "met4", Box(strap.x1, s * start, strap.x2, s * end))
@@ -477,7 +479,8 @@ def rnsf_side(drawing, top, parts, s):
     drawing.rect(top, "met4", Box(drain.cx - 0.2, s * RNSF_GATE, drain.cx + 0.2, drain.cy))
     source = switch["s"]
     drawing.rect(top, "met1", Box(source.x1, source.y1, RNSF_RIGHT, source.y2))
-    drawing.pin(top, "met1", Box(RNSF_RIGHT - 0.5, source.y1, RNSF_RIGHT, source.y2), "firstp" if s > 0 else "firstn")
+    drawing.pin(top, "met1", Box(RNSF_RIGHT - 0.5, source.y1, RNSF_RIGHT, source.y2),
+                "firstp" if s > 0 else "firstn")
     body = switch["b"]
     drawing.rect(top, "met1", Box(181.0, body.cy, 181.4, s * RNSF_VSS_BAR))
     drawing.pin(top, "met4", Box(RNSF_RIGHT - 0.5, s * (RNSF_GATE - 0.3), RNSF_RIGHT, s * (RNSF_GATE + 0.3)),
