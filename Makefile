@@ -2,8 +2,10 @@
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
+PYTHON_EXE ?= python3
+DRAWN := amplifier
 
-.PHONY: typical test unit signoff crossings deps clean
+.PHONY: typical test unit signoff layout crossings deps clean
 
 # whole converter at the typical corner, figures printed
 typical: deps
@@ -15,11 +17,15 @@ test: unit signoff
 unit: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: deps
+signoff: deps layout
 	@status=0; for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || status=1; \
 	done; exit $$status
+
+# drawn blocks into build/gds, with the klayout module of $(PYTHON_EXE)
+layout:
+	$(PYTHON_EXE) layout/draw_core.py $(DRAWN)
 
 # once-only sweep at the crossings of the supply, temperature and process ranges, outside CI
 crossings: deps

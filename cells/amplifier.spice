@@ -43,8 +43,8 @@ xsourcen outn cmctl vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 m=15 ad=1.16 as=1.16
 * Miller compensation
 xmillerp outp nullp sky130_fd_pr__cap_mim_m3_1 w=20.46 l=20.46 ; 0.85 pF, crossover 0.8 MHz at ff inside 160 uA
 xmillern outn nulln sky130_fd_pr__cap_mim_m3_1 w=20.46 l=20.46 ; matches xmillerp
-xnullp nullp firstn vss sky130_fd_pr__res_high_po w=1 l=30 ; about 10 kOhm, zero in the left half plane
-xnulln nulln firstp vss sky130_fd_pr__res_high_po w=1 l=30 ; matches xnullp
+xnullp nullp firstn vss sky130_fd_pr__res_high_po_0p69 l=20.38 ; about 10 kOhm, zero in the left half plane
+xnulln nulln firstp vss sky130_fd_pr__res_high_po_0p69 l=20.38 ; matches xnullp
 
 * output common-mode reference
 * The replica drain is servoed to vdd/2, so vbcm is the cmctl level that puts the
@@ -54,22 +54,14 @@ xreplicapcascode replica firstp replicamidp vss sky130_fd_pr__nfet_01v8_lvt w=4 
 xreplican replicamidn firstn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; one drive finger
 xreplicancascode replica firstn replicamidn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; one drive cascode finger
 xreplicasource replica vbcm vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; two source fingers for two drive fingers
-xhalftop vdd half vss sky130_fd_pr__res_high_po w=0.35 l=500 ; about 500 kOhm, 1.8 uA
-xhalfbottom half vss vss sky130_fd_pr__res_high_po w=0.35 l=500 ; matches xhalftop
+xhalftop vdd half vss sky130_fd_pr__res_high_po_0p35 l=500 ; about 500 kOhm, 1.8 uA
+xhalfbottom half vss vss sky130_fd_pr__res_high_po_0p35 l=500 ; matches xhalftop
 xservotail servotail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=3 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; about 0.6 uA keeps the servo slow
 xservoa servomirror replica servotail vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; long for low systematic offset
 xservob vbcm half servotail vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; matches servoa
 xservodiode servomirror servomirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; long for low systematic offset
 xservomirror vbcm servomirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; matches servodiode
 xservomiller replica servonull sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF, servo crossover under 1 MHz
-xservonull servonull vbcm vss sky130_fd_pr__res_high_po w=0.35 l=100 ; about 100 kOhm, above 1/gm of replicasource
-
-* estimated wiring
-cwiregatep gatep vss 5f ; est. wire load, drop after layout
-cwiregaten gaten vss 5f ; est. wire load, drop after layout
-cwirefirstp firstp vss 5f ; est. wire load, drop after layout
-cwirefirstn firstn vss 5f ; est. wire load, drop after layout
-cwireoutp outp vss 5f ; est. wire load, drop after layout
-cwireoutn outn vss 5f ; est. wire load, drop after layout
+xservonull servonull vbcm vss sky130_fd_pr__res_high_po_0p35 l=100 ; about 100 kOhm, above 1/gm of replicasource
 
 .ends amplifier
