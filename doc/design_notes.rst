@@ -334,3 +334,152 @@ The servo's gain margin falls in the flat region above its nulling-resistor zero
 crossing at 16 to 19 MHz, and agrees with the 12 to 19 dB of the block runs. The first-stage loop
 shows 22.6 to 23.7 dB, more than the 18 dB of the block runs, and we have not traced the
 difference. The two sweeps add about 10 s of CPU to each stability run.
+
+Amplifier layout
+----------------
+
+The drawn amplifier is 162.4 um wide and 83.4 um tall. Its PMOS devices share one n-well under
+the vdd and pbias bars at the top, the NMOS rows sit below them, and the capacitors and poly
+resistors fill a band above the vss bar at the bottom. Side p is drawn on the left and side n is
+its mirror image about the vertical centre line. Every matched pair of the schematic (loads,
+cross pair, sense and replica copies with their cascodes, drive, drive cascode and output source,
+Miller capacitor and nulling resistor) has one device on each side at mirrored positions. Each m
+multiple is drawn as fingers of the schematic's unit, so the kit sees the same instance widths.
+
+The input pair is four halves of 12 fingers in ABBA order (inputp at both ends, inputn in the
+middle) between two-finger dummies. The dummies have gate, source and drain on vdd, so netgen drops
+them and the schematic carries none. The 44-finger tail lies right above the pair and strap-connects
+to the source column of every finger.
+
+The gates leave upwards. A riser from each half's gate pad reaches the gate buses, which run above
+the vdd bar to the left edge. The outputs leave downwards. On each side the output source drains,
+the drive cascode drains and the Miller top plate share one vertical trunk, and the two output
+buses cross the block between the NMOS rows and the capacitors, with the vdd and vbcm lines between
+them. No output wire crosses a gate wire, and the vdd bar lies between the gate buses and the
+output sources.
+
+Ports are on met2 unless noted. Heights are from the bottom edge.
+
+==========  ==================  ==========================
+Port        Edge                Height (um)
+==========  ==================  ==========================
+gatep       left                79.95
+gaten       left                80.75
+firstp      left                55.65
+firstn      left                54.05
+outp        left and right      36.05
+outn        left and right      34.45
+cmctl       right               76.45
+vbcm        right               35.25
+vdd         bar across the top  77.55 to 79.15
+pbias       bar across the top  81.75 to 83.35, on met3
+vss         bar at the bottom   0.05 to 1.75
+==========  ==================  ==========================
+
+Schematic changes
+~~~~~~~~~~~~~~~~~
+
+The kit draws and extracts high-resistance poly only at its standard widths, under names such as
+sky130_fd_pr__res_high_po_0p69. The nulling resistors were w = 1 um, which has no generator, and
+are now res_high_po_0p69 with l = 20.38 um, at nearly the same number of squares. That width keeps
+them about as tall as the Miller capacitors beside them. ngspice operating points of the single
+device, with the corner headers that signoff writes, give:
+
+=======================================  =======  =======  =======
+Nulling resistor (kOhm)                  tt       slow     fast
+=======================================  =======  =======  =======
+res_high_po w = 1 um, l = 30 um          10.12    11.16    9.02
+res_high_po_0p69, l = 20.38 um           10.12    11.11    9.06
+=======================================  =======  =======  =======
+
+The divider halves and the servo zero resistor keep w = 0.35 um and their lengths under the
+name res_high_po_0p35, which the kit models as the same device. They are drawn as 25 um segments
+in series (20, 20 and 4 of them), and each segment adds two heads. The extracted divider halves
+are therefore 3.7 % above the schematic's 498 kOhm at tt and the servo zero resistor 2.9 % above
+its 100 kOhm, by the same single-device runs. vdd/2 is unchanged, the divider current is 3.6 %
+lower and the servo zero 2.9 % lower in frequency. The estimated wire loads of the amplifier are
+gone from its subcircuit. The gain testbench on the schematic at tt after these changes
+(``signoff sim signoff/springmass.toml gain --corner tt --samples 0``, commit e1cb2da) gave
+29.48 mV/fF.
+
+Extraction and the block row
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The amplifier's own row is its open-loop differential gain. The phase-3 loop closes with a feedback
+factor as low as 0.0077 at the fast corner (see Amplifier above), and the plan budgets a static
+error 1/(A beta) of at most 0.5 % of the conversion gain, so A must be at least 26,000 (88.3 dB).
+The amplifier block testbench autozeroes the first stage as in phase 1 (each gate follows its own
+first-stage output through 1 GH), holds the output common mode at vdd/2 with a bench servo on
+cmctl, loads the outputs with the sampler and CMFB capacitors, takes pbias from a copy of the bias
+tree's pbias line and reads the gain at 1 Hz.
+
+The figures below are from ``signoff run signoff/amplifier.toml`` at commit e1cb2da, which ended
+with SIGNOFF PASS (no violation in the kit's KLayout deck or in Magic's full rules, 39 devices and
+11 ports matched). The gain is simulated on the extracted netlist. The extraction is
+capacitance only, so it leaves the DC gain as on the schematic.
+
+===============================  =======  =======  =======
+Figure                           tt       slow     fast
+===============================  =======  =======  =======
+Open-loop gain (dB)              93.04    94.00    91.33
+===============================  =======  =======  =======
+
+===============================  ===========================
+Extracted wiring                 Capacitance (fF)
+===============================  ===========================
+gatep, gaten                     54.5, 52.6
+firstp, firstn                   114.9, 113.1
+outp, outn                       97.7, 96.6
+gate wiring to output wiring     none reported, either side
+gatep to gaten                   8.8
+firstp to firstn                 9.3
+outp to outn                     1.7
+gate to own first-stage output   13.1, 13.0
+===============================  ===========================
+
+The extracted netlist lists couplings as small as 1 aF and none between gate and output wiring.
+Most of the gate-to-first-stage coupling lies inside the pair, between the gate fingers and the
+drain columns. Of the output capacitance, 37.6 fF per side is to the Miller bottom plate. That
+matches the met4-to-met3 plate capacitance of Magic's extraction rules (84 aF/um2) over the 403 um2
+top plate, counted beside the capacitor device, whose model already holds its area and perimeter
+terms. The extracted Miller capacitance is therefore 4.4 % above the schematic's, and every MIM of
+the core gains about the same share. The converter's stability and settling testbenches have not
+been run with the extracted amplifier.
+
+Gate buses coupled 0.15 fF to outp on side p only
+   The gate buses first ran between the output sources and the vdd bar, 1.5 um above the drain
+   columns of the left output source. Both now run above the vdd bar, and no coupling is reported.
+
+Output buses coupled 11.8 fF to each other
+   The two full-width output buses were 0.4 um apart. The vdd line on the left and the vbcm line
+   on the right now run between them, which leaves 1.7 fF.
+
+firstp carried 7 fF more to cmctl than firstn
+   The cmctl bus ran beside the firstp bus only. It now runs under the vdd bar, and the loadgate
+   bus runs between the two first-stage buses.
+
+Metal3 spacing at stacked vias
+   The script's via function grows a lone met3 pad to 0.73 um, along x or y depending on rounding.
+   Two vias 0.8 um apart on one riser left a notch between their pads, and pads of two nets at the
+   same x came too close. Short risers are now drawn as wide as the pad, and buses that meet risers
+   at the same x are at least 1.05 um apart.
+
+Guard rings of the divider segments
+   Magic refused guard rings that abut between instances, and the KLayout deck wanted 0.84 um
+   between resistor markers. The segments now sit at a 1.48 um pitch, so neighbouring rings
+   overlap exactly, under one marker for the whole bank.
+
+Via stack on a capacitor's bottom-plate strip
+   A stack up to met4 doubled the generator's own via3 array and overlapped the capacitor's cell.
+   The stack now ends on the met3 bottom plate.
+
+Replica cascode drains left open
+   Their risers started on met2, while the drain bar is met1, and LVS found the replica net split.
+   The risers start on met1.
+
+Vertices off the 5 nm grid
+   The centres of the kit resistors' heads lie on a 2.5 nm grid. Via points are snapped to 5 nm.
+
+Taps 0.25 um apart
+   The right dummy of the input pair and the servo pair came too close. The servo devices moved
+   right.
