@@ -394,12 +394,13 @@ def draw_amplifier(drawing):
         x, y = half["gate"]
         amplifier_riser(drawing, top, x, y, gate_p if name[0] == "a" else gate_n, lower1="met1")
 
-    drawing.wire(top, "met2", [(-edge, gate_p), (26.6, gate_p)], 0.4)
-    drawing.wire(top, "met2", [(-edge, gate_n), (26.6, gate_n)], 0.4)
-    drawing.wire(top, "met2", [(-edge, bus["cmctl"]), (edge, bus["cmctl"])], 0.4)
+    end = edge - 0.2
+    drawing.wire(top, "met2", [(-end, gate_p), (26.6, gate_p)], 0.4)
+    drawing.wire(top, "met2", [(-end, gate_n), (26.6, gate_n)], 0.4)
+    drawing.wire(top, "met2", [(-end, bus["cmctl"]), (end, bus["cmctl"])], 0.4)
     drawing.wire(top, "met2", [(-51.5, bus["loadgate"]), (51.5, bus["loadgate"])], 0.4)
     for name in ("firstp", "firstn"):
-        drawing.wire(top, "met2", [(-edge, bus[name]), (52.8, bus[name])], 0.4)
+        drawing.wire(top, "met2", [(-end, bus[name]), (52.8, bus[name])], 0.4)
 
     # output current sources, three rows of five fingers a side, gate pads inward
     trunk = {"p": -62.5, "n": 62.5}
@@ -528,11 +529,11 @@ def draw_amplifier(drawing):
             xs = [px for px, _ in drive["drains"] + cascode["sources"]]
             drawing.rect(top, "met2", Box(min(xs) - 0.16, drive["drains"][0][1] - 0.16,
                                           max(xs) + 0.16, cascode["sources"][0][1] + 0.16))
-            gx = cascode["gate"][0]
+            gate_x = cascode["gate"][0]
             drawing.via(top, *cascode["gate"], "met1", "met3")
             drawing.via(top, *drive["gate"], "met1", "met3")
-            drawing.via(top, gx, bus[gate_net], "met2", "met3")
-            drawing.wire(top, "met3", [(gx, bus[gate_net]), drive["gate"]], 0.4)
+            drawing.via(top, gate_x, bus[gate_net], "met2", "met3")
+            drawing.wire(top, "met3", [(gate_x, bus[gate_net]), drive["gate"]], 0.4)
             if nf == 15:
                 amplifier_strip(drawing, top, cascode["drains"])
                 drawing.via(top, trunk["p" if mirror else "n"], cascode["drains"][0][1], "met2", "met3")
@@ -568,7 +569,7 @@ def draw_amplifier(drawing):
 
     # output channel
     for name, y in out_bus.items():
-        drawing.wire(top, "met2", [(-edge, y), (edge, y)], 0.4)
+        drawing.wire(top, "met2", [(-end, y), (end, y)], 0.4)
     for side, x in trunk.items():
         drawing.wire(top, "met3", [(x, row_a - 4.665), (x, plate_via)], 0.4)
         drawing.via(top, x, out_bus["out" + side], "met2", "met3")
@@ -599,36 +600,36 @@ def draw_amplifier(drawing):
     segment, pitch = 25, 1.48
     resistor, heads = drawing.resistor("amplifier_segment", "0p35", segment)
     bank_y = passive_top - 15.355
-    xs = [snap(22.675 - (43 - k) * pitch) for k in range(44)]
+    positions = [snap(22.675 - (43 - k) * pitch) for k in range(44)]
     upper = snap(heads["b"].cy + bank_y)
     lower = snap(heads["a"].cy + bank_y)
-    for x in xs:
+    for x in positions:
         drawing.place(top, resistor, x, bank_y)
         drawing.via(top, x, bank_y - 15.145, "li", "met1")
         drawing.wire(top, "met1", [(x, bank_y - 15.145), (x, bar[1] + 0.1)], 0.29)
     for first, count in ((0, 20), (20, 20), (40, 4)):
         for k in range(first, first + count - 1):
             y = lower if (k - first) % 2 == 0 else upper
-            drawing.wire(top, "met1", [(xs[k], y), (xs[k + 1], y)], 0.5)
-    drawing.wire(top, "met1", [(xs[19], upper), (xs[20], upper)], 0.5)
-    drawing.rect(top, "li", Box(xs[39] - 0.175, upper, xs[39] + 0.175, bank_y + 15.145))
+            drawing.wire(top, "met1", [(positions[k], y), (positions[k + 1], y)], 0.5)
+    drawing.wire(top, "met1", [(positions[19], upper), (positions[20], upper)], 0.5)
+    drawing.rect(top, "li", Box(positions[39] - 0.175, upper, positions[39] + 0.175, bank_y + 15.145))
     # Magic merges the resistor markers (rpm) of close resistors when it writes GDS, and the
     # KLayout deck wants the same, so the bank gets one marker over every segment.
-    drawing.rect(top, (86, 20), Box(xs[0] - 0.635, bank_y - 14.78, xs[-1] + 0.635, bank_y + 14.78))
+    drawing.rect(top, (86, 20), Box(positions[0] - 0.635, bank_y - 14.78, positions[-1] + 0.635, bank_y + 14.78))
 
     # divider and servo zero connections
-    drawing.wire(top, "met2", [(-79.85, low_line), (xs[0], low_line)], 0.4)
+    drawing.wire(top, "met2", [(-79.85, low_line), (positions[0], low_line)], 0.4)
     drawing.via(top, -79.85, low_line, "met2", "met3")
-    drawing.via(top, xs[0], low_line, "met1", "met2")
-    drawing.wire(top, "met1", [(xs[0], low_line), (xs[0], upper)], 0.4)
-    middle = snap((xs[19] + xs[20]) / 2)
+    drawing.via(top, positions[0], low_line, "met1", "met2")
+    drawing.wire(top, "met1", [(positions[0], low_line), (positions[0], upper)], 0.4)
+    middle = snap((positions[19] + positions[20]) / 2)
     drawing.via(top, middle, half_line, "met1", "met2")
     drawing.wire(top, "met1", [(middle, half_line), (middle, upper)], 0.4)
     drawing.wire(top, "met2", [(middle, half_line), (half_x, half_line)], 0.4)
     drawing.via(top, half_x, half_line, "met2", "met3")
     drawing.wire(top, "met3", [servo_b["gate"], (half_x, half_line)], 0.4)
-    drawing.via(top, xs[40], low_line, "met1", "met2")
-    drawing.wire(top, "met1", [(xs[40], low_line), (xs[40], upper)], 0.4)
+    drawing.via(top, positions[40], low_line, "met1", "met2")
+    drawing.wire(top, "met1", [(positions[40], low_line), (positions[40], upper)], 0.4)
 
     servo_cap, plates = drawing.mim("amplifier_servo", 22.2, 22.2)
     trans = drawing.place(top, servo_cap, 37.03, -43.0 - 11.3, mirror_x=True, rotate=180)
@@ -638,7 +639,7 @@ def draw_amplifier(drawing):
     drawing.wire(top, "met3", [(replica_x, replica_source["drains"][0][1]), (replica_x, plate_via)], 0.4)
     drawing.via(top, replica_x, replica_line, "met2", "met3")
     drawing.via(top, snap(strip.cx), upper, "met1", "met3")
-    drawing.wire(top, "met1", [(snap(strip.cx), upper), (xs[43], upper)], 0.4)
+    drawing.wire(top, "met1", [(snap(strip.cx), upper), (positions[43], upper)], 0.4)
 
     # vbcm out to the right edge
     drawing.wire(top, "met3", [replica_source["gate"], (vbcm_x, low_line)], 0.4)
@@ -646,7 +647,7 @@ def draw_amplifier(drawing):
     drawing.via(top, *servo_mirror["drains"][0], "met1", "met3")
     drawing.wire(top, "met3", [servo_mirror["drains"][0], (servo_mirror["drains"][0][0], low_line)], 0.4)
     drawing.via(top, servo_mirror["drains"][0][0], low_line, "met2", "met3")
-    drawing.wire(top, "met2", [(servo_mirror["drains"][0][0], low_line), (edge, low_line)], 0.4)
+    drawing.wire(top, "met2", [(servo_mirror["drains"][0][0], low_line), (end, low_line)], 0.4)
 
     # vss bar and its spines
     for metal in ("met1", "met2"):
@@ -656,7 +657,7 @@ def draw_amplifier(drawing):
     for sign in (-1, 1):
         x = sign * 78.65
         drawing.via(top, x, (bar[0] + bar[1]) / 2, "met2", "met3", columns=2, rows=3)
-        drawing.wire(top, "met3", [(x, bar[0] + 0.3), (x, n1 - 0.705)], 0.7)
+        drawing.wire(top, "met3", [(x, bar[0] + 0.35), (x, n1 - 0.705)], 0.7)
 
     # ports
     for name, y in (("gatep", gate_p), ("gaten", gate_n), ("firstp", bus["firstp"]), ("firstn", bus["firstn"]),
