@@ -338,7 +338,7 @@ difference. The two sweeps add about 10 s of CPU to each stability run.
 Amplifier layout
 ----------------
 
-The drawn amplifier is 162.4 um wide and 83.4 um tall. Its PMOS devices share one n-well under
+The drawn amplifier is 162.0 um wide and 83.3 um tall. Its PMOS devices share one n-well under
 the vdd and pbias bars at the top, the NMOS rows sit below them, and the capacitors and poly
 resistors fill a band above the vss bar at the bottom. Side p is drawn on the left and side n is
 its mirror image about the vertical centre line. Every matched pair of the schematic (loads,
@@ -363,17 +363,17 @@ Ports are on met2 unless noted. Heights are from the bottom edge.
 ==========  ==================  ==========================
 Port        Edge                Height (um)
 ==========  ==================  ==========================
-gatep       left                79.95
-gaten       left                80.75
-firstp      left                55.65
-firstn      left                54.05
-outp        left and right      36.05
-outn        left and right      34.45
-cmctl       right               76.45
-vbcm        right               35.25
-vdd         bar across the top  77.55 to 79.15
-pbias       bar across the top  81.75 to 83.35, on met3
-vss         bar at the bottom   0.05 to 1.75
+gatep       left                79.9
+gaten       left                80.7
+firstp      left                55.6
+firstn      left                54.0
+outp        left and right      36.0
+outn        left and right      34.4
+cmctl       right               76.4
+vbcm        right               35.2
+vdd         bar across the top  77.5 to 79.1
+pbias       bar across the top  81.7 to 83.3, on met3
+vss         bar at the bottom   0 to 1.7
 ==========  ==================  ==========================
 
 Schematic changes
@@ -413,7 +413,7 @@ first-stage output through 1 GH), holds the output common mode at vdd/2 with a b
 cmctl, loads the outputs with the sampler and CMFB capacitors, takes pbias from a copy of the bias
 tree's pbias line and reads the gain at 1 Hz.
 
-The figures below are from ``signoff run signoff/amplifier.toml`` at commit e1cb2da, which ended
+The figures below are from ``signoff run signoff/amplifier.toml`` at commit 4fd9708, which ended
 with SIGNOFF PASS (no violation in the kit's KLayout deck or in Magic's full rules, 39 devices and
 11 ports matched). The gain is simulated on the extracted netlist. The extraction is
 capacitance only, so it leaves the DC gain as on the schematic.
