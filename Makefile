@@ -3,7 +3,6 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 PYTHON_EXE ?= python3
-DRAWN := amplifier
 
 .PHONY: typical test unit signoff layout crossings deps clean
 
@@ -25,7 +24,9 @@ signoff: deps layout
 
 # drawn blocks into build/gds, with the klayout module of $(PYTHON_EXE)
 layout:
-	$(PYTHON_EXE) layout/draw_core.py $(DRAWN)
+	@command -v magic >/dev/null || { echo "missing tool: magic" >&2; exit 1; }
+	@$(PYTHON_EXE) -c "import klayout.db" 2>/dev/null || $(PYTHON_EXE) -m pip install --quiet klayout
+	$(PYTHON_EXE) layout/draw_core.py
 
 # once-only sweep at the crossings of the supply, temperature and process ranges, outside CI
 crossings: deps

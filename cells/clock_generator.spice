@@ -137,11 +137,16 @@ xdone_20_b done done_20_b vdd vss clockgen_tap length=240 ; 20 ns
 xdone_30 done_b done_30 vdd vss clockgen_tap length=360 ; 30 ns
 
 * rnsf_en latch, open through phase 1a
+* The latch node drives one inverter, and buffered copies drive the mode gates. With those
+* gates on the latch node, their switching outputs flipped it in a transient run at fast,
+* hot, 1.71 V with high passives.
 * Every line that rnsf feeds is parked in phase 1, so the latch may follow rnsf_en anywhere in it.
 xrnsf_n rnsf_en az_e rnsf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, latch node only
 xrnsf_p rnsf_en az_e_b rnsf vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, latch node only
-xrnsf_b rnsf rnsf_b vdd vss clockgen_inverter ; minimum, held for a frame, speed not needed
+xrnsf_b rnsf rnsf_b vdd vss clockgen_inverter ; minimum, the only gate on the latch node
 xrnsf_keep rnsf_b rnsf_fb vdd vss clockgen_inverter ; minimum, feeds back through a clocked pass gate
+xmode rnsf_b mode vdd vss clockgen_inverter wn=0.42 wp=0.84 ; three gates of the mode lines
+xmode_b mode mode_b vdd vss clockgen_inverter ; minimum, one gate
 xrnsf_fb_n rnsf_fb az_e_b rnsf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, latch node only
 xrnsf_fb_p rnsf_fb az_e rnsf vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, latch node only
 
@@ -149,7 +154,7 @@ xrnsf_fb_p rnsf_fb az_e rnsf vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218
 xvalid clock clock_30 valid vdd vss clockgen_nor2 wn=0.42 wp=1.26 ; 50 fF line, series pull-up
 xp3 clock_10 clock_30 p3 vdd vss clockgen_nor2 wn=0.64 wp=2 ; 150 fF line, series pull-up
 xp3_b p3 p3_b vdd vss clockgen_inverter wn=0.64 wp=1.28 ; 150 fF line
-xnbs clock_10 clock_30 rnsf_b nbs vdd vss clockgen_nor3 wn=0.42 wp=1.68 ; 60 fF line, three in series
+xnbs clock_10 clock_30 mode_b nbs vdd vss clockgen_nor3 wn=0.42 wp=1.68 ; 60 fF line, three in series
 
 * common-mode feedback refresh
 xcmp clock_10 done_20_b cmp vdd vss clockgen_nand2 wn=0.84 wp=0.84 ; 60 fF line, series pull-down
@@ -159,7 +164,7 @@ xcmp_b cmp cmp_b vdd vss clockgen_inverter wn=0.42 wp=0.84 ; 60 fF line
 xstart_n clock_30 clock start_n vdd vss clockgen_nand2 wn=0.84 wp=0.84 ; fans out to four gates
 xp12_b clock_10 clock_30 p12_b vdd vss clockgen_nand2 wn=1.26 wp=1.28 ; 150 fF line, series pull-down
 xp12 p12_b p12 vdd vss clockgen_inverter wn=0.64 wp=1.28 ; 150 fF line
-xnbr start_n rnsf nbr vdd vss clockgen_nand2 wn=0.84 wp=0.84 ; 60 fF line, series pull-down
+xnbr start_n mode nbr vdd vss clockgen_nand2 wn=0.84 wp=0.84 ; 60 fF line, series pull-down
 
 * phase 1
 xp1e start_n done p1e vdd vss clockgen_nor2 wn=0.64 wp=1.68 ; 60 fF line and two inverters
@@ -179,13 +184,13 @@ xrst rst_b rst vdd vss clockgen_inverter wn=0.42 wp=0.84 ; 60 fF line
 * phase 2
 xp2_b done_30 clock_10 p2_b vdd vss clockgen_nand2 wn=1.26 wp=1.28 ; 150 fF line, series pull-down
 xp2 p2_b p2 vdd vss clockgen_inverter wn=0.64 wp=1.28 ; 150 fF line
-xn2_b done_30 clock_10 rnsf n2_b vdd vss clockgen_nand3 wn=1.68 wp=1.28 ; 150 fF line, three in series
+xn2_b done_30 clock_10 mode n2_b vdd vss clockgen_nand3 wn=1.68 wp=1.28 ; 150 fF line, three in series
 xn2 n2_b n2 vdd vss clockgen_inverter wn=0.64 wp=1.28 ; 150 fF line
 
 * phases 1 and 3
 xlate_n clock_30 clock_b late_n vdd vss clockgen_nand2 ; minimum, drives one gate
 xp13_b done_10_b late_n p13_b vdd vss clockgen_nand2 wn=1.26 wp=1.28 ; 150 fF line, series pull-down
 xp13 p13_b p13 vdd vss clockgen_inverter wn=0.64 wp=1.28 ; 150 fF line
-xn13 rnsf p13_b n13 vdd vss clockgen_nand2 wn=1.26 wp=1.28 ; 150 fF line, series pull-down
+xn13 mode p13_b n13 vdd vss clockgen_nand2 wn=1.26 wp=1.28 ; 150 fF line, series pull-down
 xn13_b n13 n13_b vdd vss clockgen_inverter wn=0.64 wp=1.28 ; 150 fF line
 .ends clock_generator
