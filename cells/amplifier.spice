@@ -62,6 +62,6 @@ xservob vbcm half servotail vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2
 xservodiode servomirror servomirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; long for low systematic offset
 xservomirror vbcm servomirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; matches servodiode
 xservomiller replica servonull sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF, servo crossover under 1 MHz
-xservonull servonull vbcm vss sky130_fd_pr__res_high_po_0p35 l=100 ; about 100 kOhm, above 1/gm of replicasource
+xservonull servonull vbcm vss sky130_fd_pr__res_high_po_0p35 l=150 ; about 150 kOhm, zero under the servo crossover at slow transistors with low resistors
 
 .ends amplifier

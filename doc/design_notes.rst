@@ -682,3 +682,29 @@ Vertices off the 5 nm grid
 Taps 0.25 um apart
    The right dummy of the input pair and the servo pair came too close. The servo devices moved
    right.
+
+Crossings
+---------
+
+vbcm servo margin 43.5 degrees at slow transistors with low passives
+   The once-only crossings run (commit 8bd1966, schematic) gave the vbcm servo 43.5 degrees of
+   phase margin at ss, 85 C, 1.71 V with low resistors and capacitors, under the 45 degrees of
+   its row. The servo's zero resistor sets how far the left-half-plane zero sits under the
+   crossover, and low resistors move it up. xservonull is now 150 kOhm (six 25 um segments)
+   instead of 100 kOhm. The stability testbench then gave 50.8 degrees there, and 62.7 and 72.6
+   degrees at the fast, hot crossings, with at least 14.9 dB of gain margin.
+
+rnsf_en latch flipped in a frame at fast transistors with high passives
+   At ff, 85 C, 1.71 V with high resistors and capacitors the RNSF-on rejection run lost the
+   latched mode for one frame: the latch node fell from 1.71 V to 0 within one 6 ns step while
+   its inputs were static, 38 ns after a falling clock edge, when the mode gates' outputs switch.
+   The latch node drove those gates directly. It now drives one inverter, and buffered copies
+   drive the mode gates. The rejection run at that crossing then gave 46.5 dB.
+
+Testbench start-up at the crossings
+   The testbenches start cmctl from a fit to the supply that the three sign-off corners share.
+   At the crossings cmctl settles 0.17 to 0.19 V away from it, and the first kept settling
+   frame missed by up to 0.34 %. The settling testbench keeps one more warm-up frame. The
+   timer's held level and ramp also started from the operating point, near the top of their
+   range, which delayed the first noise integration by a frame at ss, 85 C with low passives.
+   They now start empty, as after power-up.

@@ -605,14 +605,14 @@ def draw_amplifier(drawing):
     segment, pitch = 25, 1.48
     resistor, heads = drawing.resistor("amplifier_segment", "0p35", segment)
     bank_y = passive_top - 15.355
-    positions = [snap(22.675 - (43 - k) * pitch) for k in range(44)]
+    positions = [snap(22.675 - (45 - k) * pitch) for k in range(46)]
     upper = snap(heads["b"].cy + bank_y)
     lower = snap(heads["a"].cy + bank_y)
     for x in positions:
         drawing.place(top, resistor, x, bank_y)
         drawing.via(top, x, bank_y - 15.145, "li", "met1")
         drawing.wire(top, "met1", [(x, bank_y - 15.145), (x, bar[1] + 0.1)], 0.29)
-    for first, count in ((0, 20), (20, 20), (40, 4)):
+    for first, count in ((0, 20), (20, 20), (40, 6)):
         for k in range(first, first + count - 1):
             y = lower if (k - first) % 2 == 0 else upper
             drawing.wire(top, "met1", [(positions[k], y), (positions[k + 1], y)], 0.5)
@@ -644,7 +644,7 @@ def draw_amplifier(drawing):
     drawing.wire(top, "met3", [(replica_x, replica_source["drains"][0][1]), (replica_x, plate_via)], 0.4)
     drawing.via(top, replica_x, replica_line, "met2", "met3")
     drawing.via(top, snap(strip.cx), upper, "met1", "met3")
-    drawing.wire(top, "met1", [(snap(strip.cx), upper), (positions[43], upper)], 0.4)
+    drawing.wire(top, "met1", [(snap(strip.cx), upper), (positions[45], upper)], 0.4)
 
     # vbcm out to the right edge
     drawing.wire(top, "met3", [replica_source["gate"], (vbcm_x, low_line)], 0.4)
