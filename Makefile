@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 
-.PHONY: typical test unit signoff layout crossings deps clean
+.PHONY: typical test unit signoff layout floorplan crossings deps clean
 
 # whole converter at the typical corner, figures printed
 typical: deps
@@ -27,6 +27,10 @@ layout:
 	@command -v magic >/dev/null || { echo "missing tool: magic" >&2; exit 1; }
 	@$(PYTHON_EXE) -c "import klayout.db" 2>/dev/null || $(PYTHON_EXE) -m pip install --quiet klayout
 	$(PYTHON_EXE) layout/draw_core.py
+
+# drawn blocks placed as in the core: wires between them and doc/layout.png
+floorplan: layout
+	$(PYTHON_EXE) layout/floorplan.py
 
 # once-only sweep at the crossings of the supply, temperature and process ranges, outside CI
 crossings: deps

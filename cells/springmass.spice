@@ -16,16 +16,20 @@ xnet inp inn gatepn gatenn firstp firstn outp outn rotor vref vrstp vrstn vcmo
 + az_e az rst p1e p1e_b p12 p12_b p2 p2_b p13 p13_b p3 p3_b n2 n2_b n13 n13_b nbr nbs
 + vdd vss rnsf_network
 
-* estimated wire loads, dropped once the blocks are drawn
+* wires between the drawn blocks, from the floorplan in layout/floorplan.py at 0.09 fF/um,
+* p and n of each pair routed to the same length
+cwgp gatepn vss 3.4f
+cwgn gatenn vss 3.4f
+cwfp firstp vss 5.9f
+cwfn firstn vss 5.9f
+cwop outp vss 6.8f
+cwon outn vss 6.8f
+cwcm cmctln vss 4.7f
+cwvb vbcm vss 1.2f
+
+* estimated wire loads of the routes that leave the drawn core (pads, bias tree)
 cwinp inp vss 10f
 cwinn inn vss 10f
-cwgp gatepn vss 5f
-cwgn gatenn vss 5f
-cwfp firstp vss 5f
-cwfn firstn vss 5f
-cwop outp vss 20f
-cwon outn vss 20f
-cwcm cmctln vss 5f
 cwvc vcmo vss 20f
 
 .ends springmass_core
@@ -39,7 +43,7 @@ xcore inp inn rotor vref vrstp vrstn ibias outp outn gatep gaten gatep gaten cmc
 + pbias az_e az rst p1e p1e_b p12 p12_b p2 p2_b p13 p13_b p3 p3_b n2 n2_b n13 n13_b
 + nbr nbs cmc cmc_b cmp cmp_b vdd vss springmass_core
 
-* estimated wire loads on the phase lines, dropped once the blocks are drawn
+* estimated wire loads on the phase lines from the clock generator, which is not drawn
 cwaze az_e vss 20f
 cwaz az vss 20f
 cwrst rst vss 20f
