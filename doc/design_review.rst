@@ -29,8 +29,8 @@ First review
      - serious
      - CI is one 37.5 fF square plate per side, centred with the common-mode step included.
        CNI and CNC, where only the ratio counts, may be split.
-     - gain and function rows at every corner (25.70 mV/fF slow, 34.09 mV/fF fast on the
-       schematic). The crossing run of fast transistors against slow passives is still open.
+     - gain and function rows at every corner, and the once-only crossings run, whose lowest gain
+       was 25.66 mV/fF at fast transistors with high passives, hot, 1.71 V (schematic)
    * - R3. The second stage slews open loop during the autozero and pulls the autozeroed gate
        through the Miller capacitor, carrying part of each sample into the next.
      - serious
@@ -103,10 +103,11 @@ Second review
        CMFB and RNSF network extracted together. Coupling of 0.6 fF in each of two blocks passes
        each block alone and misses the gain limit together.
      - serious
-     - The gain, settling and third-phase phase-margin rows are to be judged in a run that uses
-       the extracted netlists of all three drawn blocks with the wiring between them. No block
-       is drawn yet, so this stands as an open item in the pending list.
-     - not built yet
+     - Every row of the sign-off configuration is judged with the extracted netlists of all three
+       drawn blocks together, and the wires between them carry the loads of the drawn floorplan.
+       The coupling that adds to CI was budgeted at 0.3 fF per side and extracted at 0.29 fF.
+     - gain, settling and stability rows on the extracted core at every corner, and the RNSF
+       network's own row, which holds the extracted CI within 1 % of the schematic's
    * - 2. CH had no stated terminals or switch states, and either reading changes beta, load or
        noise.
      - serious
