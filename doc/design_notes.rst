@@ -418,7 +418,8 @@ Refresh testbench
    Channel-charge offset, extracted (mV)     -0.41    -0.38    0.63
    ========================================  =======  =======  =======
 
-   Mismatch was not simulated, and the converter has not yet been run with the extracted CMFB.
+   Mismatch was not simulated for this row. The converter's own testbenches run with the
+   extracted CMFB in sign-off.
 
 PMOS tap implants 0.33 um apart
    Each PMOS from the drawing function carries its own nsdm around its tap, and the columns stand 2.2 um apart,
@@ -593,10 +594,10 @@ res_high_po_0p69, l = 20.38 um           10.12    11.11    9.06
 
 The divider halves and the servo zero resistor keep w = 0.35 um and their lengths under the
 name res_high_po_0p35, which the kit models as the same device. They are drawn as 25 um segments
-in series (20, 20 and 4 of them), and each segment adds two heads. The extracted divider halves
-are therefore 3.7 % above the schematic's 498 kOhm at tt and the servo zero resistor 2.9 % above
-its 100 kOhm, by the same single-device runs. vdd/2 is unchanged, the divider current is 3.6 %
-lower and the servo zero 2.9 % lower in frequency. The estimated wire loads of the amplifier are
+in series (20, 20 and, since the crossings below, 6 of them), and each segment adds two heads.
+The extracted divider halves are therefore 3.7 % above the schematic's 498 kOhm at tt and the
+servo zero resistor was 2.9 % above its then 100 kOhm, by the same single-device runs. vdd/2 is
+unchanged, and the divider current is 3.6 % lower. The estimated wire loads of the amplifier are
 gone from its subcircuit. The gain testbench on the schematic at tt after these changes
 (``signoff sim signoff/springmass.toml gain --corner tt --samples 0``, commit e1cb2da) gave
 29.48 mV/fF.
@@ -641,9 +642,9 @@ Most of the gate-to-first-stage coupling lies inside the pair, between the gate 
 drain columns. Of the output capacitance, 37.6 fF per side is to the Miller bottom plate. That
 matches the met4-to-met3 plate capacitance of Magic's extraction rules (84 aF/um2) over the 403 um2
 top plate, counted beside the capacitor device, whose model already holds its area and perimeter
-terms. The extracted Miller capacitance is therefore 4.4 % above the schematic's, and every MIM of
-the core gains about the same share. The converter's stability and settling testbenches have not
-been run with the extracted amplifier.
+terms. The extracted Miller capacitance is therefore 4.4 % above the schematic's, and every MIM
+drawn with the generator's full strap gains about the same share (the RNSF network trims it on
+CI, CNI and CNC). The converter's testbenches run with the extracted amplifier in sign-off.
 
 Gate buses coupled 0.15 fF to outp on side p only
    The gate buses first ran between the output sources and the vdd bar, 1.5 um above the drain
