@@ -76,7 +76,8 @@ Running it
 ----------
 
 ``make crossings`` runs ``signoff run sweeps/crossings.toml -j 4``, which keeps four ngspice runs
-busy. The configuration sits outside ``signoff/`` so that CI never picks it up. It includes no
+busy. The configuration takes its cells and testbenches from ``benches/benches.toml``, as sign-off
+does, and sits outside ``signoff/`` so that CI never picks it up. It includes no
 locked limits, because their corners would be added to its own, and repeats the specification's
 rows instead. Power, the typical-only function row and the mismatch run of the rejection are set
 at the typical corner, so they are left out.
@@ -84,15 +85,12 @@ at the typical corner, so they are left out.
 Results
 -------
 
-Every figure below is from the schematic netlists with estimated wire loads. No block is drawn
-yet, so none is from an extracted layout. All rows but noise are from ``make crossings`` at
-commit 16f76a629d6d797fa0303fd6a7337e16aea7f1df, which took 26 min 25 s of wall time on four
-cores. The configuration had no noise bench then. The noise row is from
-``signoff sim sweeps/crossings.toml noise -j 4`` at commit
-eda44691c3ee45f84af33aab90f431fa397d3249, which only added that bench and its rows, and took
-6 min 54 s. The noise floor is an estimate from ``.noise`` in the held phase states, the kT/C of
-the sampled nodes and the rejection measured in the bench's own run, because ngspice has no
-periodic noise analysis.
+Every figure below is from the schematic netlists with estimated wire loads, because the
+configuration lists no layout. The noise floor is an estimate from ``.noise`` in the held phase
+states, the kT/C of the sampled nodes and the rejection measured in the bench's own run, because
+ngspice has no periodic noise analysis. The table is from ``make crossings`` at commit f6e89f8,
+after the mends described below, which ended in ``SIGNOFF PASS`` with every row met and took
+33 min 51 s of wall time on four cores.
 
 .. list-table::
    :header-rows: 1
@@ -115,7 +113,7 @@ periodic noise analysis.
      - 25.71
      - 34.07
      - 34.14
-     - 34.09
+     - 34.08
      - 25.71
      - 25.66
      - 25.72
@@ -123,104 +121,148 @@ periodic noise analysis.
    * - Whole converter at +-32 fF, RNSF on (mV/fF)
      - 25 to 35
      - 25.70
-     - 25.70
-     - 34.03
+     - 25.72
+     - 34.00
      - 34.12
-     - 34.06
+     - 34.02
      - 25.70
-     - 25.67
+     - 25.64
      - 25.72
      - 25.67
    * - Settling against phases four times longer (%)
      - at most 0.1
-     - 0.011
-     - 0.340 miss
-     - 0.324 miss
-     - 0.016
-     - 0.306 miss
-     - 0.009
-     - 0.114 miss
-     - 0.016
-     - 0.059
+     - 0.0032
+     - 0.0058
+     - 0.0143
+     - 0.0102
+     - 0.0172
+     - 0.0013
+     - 0.0171
+     - 0.0075
+     - 0.0124
    * - Type-A rejection (dB)
      - at least 18 (stretch 26)
-     - 54.7
-     - 52.2
-     - 45.4
+     - 54.8
+     - 52.3
+     - 46.6
+     - 51.7
+     - 48.1
+     - 54.1
+     - 49.1
      - 51.8
-     - 12.6 miss
-     - 51.6
-     - 49.0
-     - 51.8
-     - 49.0
+     - 49.3
    * - Phase margin, differential loop, phase 3 (deg)
      - at least 55
      - 88.6
      - 88.8
      - 87.6
-     - 87.6
+     - 87.7
      - 86.1
      - 90.2
-     - 88.1
-     - 90.3
+     - 88.2
+     - 90.4
      - 88.2
    * - Phase margin, common-mode loop, phase 3 (deg)
      - at least 45
      - 86.9
      - 86.3
-     - 86.4
-     - 85.9
-     - 87.3
+     - 86.3
+     - 85.8
+     - 87.2
      - 86.1
      - 87.1
      - 86.0
      - 87.0
    * - Phase margin, offset-sampling loop, phase 1a (deg)
      - at least 45
-     - 78.8
-     - 90.8
-     - 89.4
-     - 69.9
-     - 78.4
-     - 92.4
-     - 95.1
-     - 98.4
-     - 99.7
+     - 78.9
+     - 90.9
+     - 89.5
+     - 70.0
+     - 78.5
+     - 92.5
+     - 95.2
+     - 98.5
+     - 99.8
    * - Phase margin, noise-integration loop, phase 2 (deg)
      - at least 45
      - 91.2
      - 91.7
-     - 89.4
      - 89.5
-     - 87.9
-     - 92.8
-     - 90.8
-     - 93.0
+     - 89.5
+     - 88.0
+     - 92.9
      - 90.9
+     - 93.1
+     - 91.0
+   * - Phase margin, first-stage common-mode loop (deg)
+     - at least 45 (own row)
+     - 89.5
+     - 91.0
+     - 91.3
+     - 87.6
+     - 91.2
+     - 91.9
+     - 93.3
+     - 92.3
+     - 93.5
+   * - Gain margin, first-stage common-mode loop (dB)
+     - at least 10 (own row)
+     - 23.9
+     - 22.3
+     - 22.9
+     - 24.3
+     - 21.9
+     - 21.9
+     - 22.4
+     - 21.4
+     - 22.1
+   * - Phase margin, vbcm servo (deg)
+     - at least 45 (own row)
+     - 77.7
+     - 78.1
+     - 62.7
+     - 67.9
+     - 50.8
+     - 86.1
+     - 72.3
+     - 86.4
+     - 72.6
+   * - Gain margin, vbcm servo (dB)
+     - at least 10 (own row)
+     - 16.2
+     - 17.0
+     - 16.0
+     - 17.7
+     - 17.0
+     - 16.0
+     - 15.0
+     - 16.0
+     - 14.9
    * - Output common mode, clocks 10 to 20 after power-up (mV)
      - at most 10
-     - 4.3
-     - 2.2
-     - 3.2
-     - 8.4
-     - 6.7
-     - 3.6
-     - 1.3
+     - 4.5
      - 2.3
+     - 3.8
+     - 8.5
+     - 7.6
+     - 3.5
+     - 1.1
+     - 2.6
      - 2.1
    * - Noise floor, estimate (aF/rtHz)
      - at most 0.25 (stretch 0.15)
-     - 0.178
-     - 0.173
-     - 0.189
-     - 0.172
-     - 0.242
-     - 0.181
-     - 0.194
-     - 0.179
-     - 0.193
+     - 0.205
+     - 0.201
+     - 0.226
+     - 0.196
+     - 0.217
+     - 0.212
+     - 0.235
+     - 0.209
+     - 0.234
    * - Open-loop gain lost with the gates 160 mV low (dB)
-     - at most 3 (project's own row)
+     - at most 3 (own row)
      - 0.42
      - 0.42
      - 1.73
@@ -231,63 +273,58 @@ periodic noise analysis.
      - 0.65
      - 1.46
 
-The run ended in ``SIGNOFF FAIL`` with five misses, four on settling and one on rejection. The
-figures of ss_cold_1v71 equal those of the slow corner in the CI run of commit 2f55b30 to the
-printed digits. The rejection stretch goal of 26 dB is met everywhere but at ss_rclow_hot, and
-the noise stretch goal of 0.15 aF/rtHz is missed at every crossing, as it is at the locked
-corners. The noise figure at ss_rclow_hot uses the 12.6 dB rejection of that corner, so it is
-pessimistic for the reason given below.
-
 The gain is set by the capacitors and hardly moves with the transistors. High capacitors give
 25.66 to 25.72 mV/fF and low ones 34.07 to 34.14 mV/fF, so fast transistors behind high
-capacitors (25.66 mV/fF at ff_rchigh_hot_1v71) are the low end of the range. The rows that pass
-with the least room are the offset-sampling margin (69.9 degrees) and the output common mode
-after power-up (8.4 mV), both at ss_rclow_cold.
+capacitors (25.66 mV/fF at ff_rchigh_hot_1v71) are the low end of the range. The rows with the
+least room are the vbcm servo's phase margin (50.8 degrees at ss_rclow_hot), the output common
+mode after power-up (8.5 mV at ss_rclow_cold) and the noise floor (0.235 aF/rtHz at
+ff_rchigh_hot_1v71). The noise stretch goal of 0.15 aF/rtHz is missed at every crossing, as it is
+at the locked corners, and the rejection stretch goal of 26 dB is met at every crossing.
 
-Misses
-------
+Misses of the earlier runs and their mends
+------------------------------------------
 
-Both misses come from the testbenches' start state and sit in the first frame that the measure
-keeps. Neither is mended yet, so the crossings stay open.
+The first run (commit 16f76a6, noise from commit eda4469) missed settling at four crossings and
+rejection at one. The second run (commit 8bd1966, after the testbench mends) missed rejection and
+noise at ff_rchigh_hot_1v71 and the vbcm servo's phase margin at ss_rclow_hot. The design notes
+give each cause and fix in their section on the crossings.
 
-Settling at ss_cold_1v89, ff_hot_1v71, ss_rclow_hot and ff_rchigh_hot_1v71
-   The testbenches start cmctl at 0.461 + 1.97 (vdd - 1.71) V, a fit that follows the supply
-   alone and suits the locked corners. The level that cmctl settles to also follows temperature.
-   The stability testbench of the same run found it at 0.46 V at 1.71 V and -20 C, near 0.64 V
-   at 1.71 V and 85 C and at 1.89 V and -20 C, and at 0.81 V at 1.89 V and 85 C, for either
-   process. At the four corners that miss, cmctl starts 0.17 to 0.19 V away from it. The output
-   common mode is then still 66 to 82 mV off in the first frame that the measure keeps, and the
-   differential sample of that frame differs from the slow run's by 0.9 to 3.5 mV. From the next
-   frame on the two runs agree within 0.6 mV (0.05 %) at every crossing. A copy of the settling
-   deck with cmctl started at the level found by the stability testbench, and nothing else
-   changed, gave 0.024 to 0.040 % at the four corners (schematic, same commit, deck not
-   committed). A start level of 0.461 + 0.98 (vdd - 1.71) + 0.00168 (T + 20) V fits all nine
-   crossings within 12 mV.
+.. list-table::
+   :header-rows: 1
 
-Rejection at ss_rclow_hot
-   The ramp timer of the clock generator starts from the operating point, where the ramp current
-   has charged the held level towards the top of its range, because the source feeds it while the
-   clock is low and nothing discharges it. The clear window of about 10 ns at the start of each low
-   half then brings it down, and the timer runs normally once the held level is within the ramp's
-   reach. At ss_rclow_hot the held level starts higher, each window removes less and the ramp
-   reaches less far, so this takes one frame more than at the other crossings. A copy of the gain
-   deck with the timer's nodes saved (schematic, same commit, deck not committed) showed the held
-   level starting at 1.25 V and the ramp topping out at 0.72 V there, against 1.11 V and 0.80 V at
-   ss_rclow_cold. The phase lines saved by the settling testbench show the first phase 2 at 15.3 us
-   at ss_rclow_hot and at 11.4 us or earlier at the other crossings. The frame sampled at 14 us,
-   the first that the rejection measure keeps, has no noise integration, so RNSF cannot act in it
-   and the RNSF-on output moves there by 188 mV, as much as with RNSF off. From the next frame on
-   the RNSF-on shift is 0.8 to 1.3 mV, and the same waveforms measured with four warm-up frames
-   give 46.8 dB. After a real supply ramp the held level starts from zero. A copy of the startup
-   deck at ss_rclow_hot with the phase lines saved showed phase 2 from the first clock (schematic,
-   same commit, deck not committed).
+   * - Run
+     - Miss
+     - Cause
+     - Mend
+   * - 16f76a6
+     - settling 0.340, 0.324, 0.306 and 0.114 % at ss_cold_1v89, ff_hot_1v71, ss_rclow_hot and
+       ff_rchigh_hot_1v71
+     - The testbenches start cmctl from a fit to the supply alone, and at these crossings it
+       settles 0.17 to 0.19 V away, so the first kept frame was still moving.
+     - The settling testbench keeps one more warm-up frame.
+   * - 16f76a6
+     - rejection 12.6 dB at ss_rclow_hot
+     - The timer's held level started from the operating point near the top of its range, and
+       the first noise integration came a frame late, in the first kept frame.
+     - The testbenches start the timer's held level and ramp empty, as after power-up.
+   * - 8bd1966
+     - rejection 11.9 dB and noise 0.303 aF/rtHz at ff_rchigh_hot_1v71
+     - The rnsf_en latch lost its state for one frame in the RNSF-on run of the rejection
+       testbench. Its node drove the mode gates directly and fell while their outputs switched.
+       The noise estimate uses the rejection of its own run of the same deck. Only the rejection
+       run's waveforms were read.
+     - The latch node drives one inverter, and buffered copies drive the mode gates.
+   * - 8bd1966
+     - vbcm servo phase margin 43.5 degrees at ss_rclow_hot
+     - Low resistors move the servo's compensation zero up towards the crossover.
+     - The zero resistor is 150 kOhm instead of 100 kOhm.
 
 Not run
 -------
 
 * The mismatch run of the rejection at the crossings, and power, which the specification sets at
   typical.
-* Any extracted layout, because no block is drawn yet.
+* The extracted layouts of the drawn blocks. Sign-off judges those at the locked corners.
 * Typical transistors at the ends of the ranges, temperatures inside the range, and slow
   transistors with low resistors and capacitors at 1.89 V.
 * The real-number model, which is not built yet.
