@@ -144,6 +144,9 @@ xdone_30 done_b done_30 vdd vss clockgen_tap length=360 ; 30 ns
 xrnsf_n rnsf_en az_e rnsf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, latch node only
 xrnsf_p rnsf_en az_e_b rnsf vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, latch node only
 xrnsf_b rnsf rnsf_b vdd vss clockgen_inverter ; minimum, the only gate on the latch node
+* The latch closes in the same few ns as the split latch flips. A transient step across that
+* burst could settle the latch in its other state, so its node carries a hold capacitor.
+xrnsf_hold rnsf vss sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9 ; about 50 fF against a 10 kOhm pass gate
 xrnsf_keep rnsf_b rnsf_fb vdd vss clockgen_inverter ; minimum, feeds back through a clocked pass gate
 xmode rnsf_b mode vdd vss clockgen_inverter wn=0.42 wp=0.84 ; three gates of the mode lines
 xmode_b mode mode_b vdd vss clockgen_inverter ; minimum, one gate

@@ -702,6 +702,15 @@ rnsf_en latch flipped in a frame at fast transistors with high passives
    The latch node drove those gates directly. It now drives one inverter, and buffered copies
    drive the mode gates. The rejection run at that crossing then gave 46.5 dB.
 
+   The sign-off run of commit 85ebb6b then lost the mode in one frame at tt, 11.9 dB of
+   rejection. The latch node fell to 0 within one 2.25 ns step at the end of phase 1a, the step in
+   which the split latch flipped and az_e closed the rnsf_en latch. Both values at the latch's
+   inputs were 1.8 V, so the step had settled the latch in its other stable state. Copies of that
+   run (same deck and start-up file) kept the mode with a 50 fF capacitor on the latch node, with
+   a 5 ns maximum step, with Gear integration and with trtol = 1. The capacitor cost the least
+   CPU (183 s against 205 to 255 s for the others), so the latch node now carries a 50 fF MIM.
+   The rejection testbench at tt then gave 47.5 dB.
+
 Testbench start-up at the crossings
    The testbenches start cmctl from a fit to the supply that the three sign-off corners share.
    At the crossings cmctl settles 0.17 to 0.19 V away from it, and the first kept settling
