@@ -328,5 +328,6 @@ Not run
 * Typical transistors at the ends of the ranges, temperatures inside the range, and slow
   transistors with low resistors and capacitors at 1.89 V.
 * The real-number model, which is not built yet.
-* The crossings with the hold capacitor that the rnsf_en latch node carries since commit
-  85ebb6b (see the design notes). The table above is from the commit before it.
+* The crossings with the hold capacitor on the rnsf_en latch node, which was added after the
+  sign-off run of commit 85ebb6b (see the design notes). The table above is from commit f6e89f8,
+  before it.

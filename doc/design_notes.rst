@@ -718,3 +718,16 @@ Testbench start-up at the crossings
    timer's held level and ramp also started from the operating point, near the top of their
    range, which delayed the first noise integration by a frame at ss, 85 C with low passives.
    They now start empty, as after power-up.
+
+Planted faults
+--------------
+
+The CNC fault no longer failed the rejection row
+   The planted fault that tied CNC plate a to its own side's output patched the RNSF network's
+   schematic. Once the network was drawn, sign-off simulated its extracted layout, so the patch
+   changed nothing that the rejection testbench ran, and signoff reported that the fault caught
+   nothing (CI run of commit bc0cdd8). The converter's circuit fault is now in the clock
+   generator, which is still simulated as a schematic: nbs is gated by the mode line of the
+   wrong polarity, and rejection falls to -4.2 dB at tt. The layout has its own fault, the
+   capacitor array's unit with the generator's full top-plate strap, which the RNSF network's
+   own row catches at 1.056.

@@ -23,31 +23,52 @@ rnsf_en --+-> clock_generator -+-> cmfb ------------+ cmctl
 
 ## Results
 
-Every figure below comes from the `signoff run signoff/springmass.toml` inside `.ci/run` on a
-clean clone of commit 2f55b30 (2026-12-20), on the schematic netlists (every block as transistors, with estimated wire loads and no layout
-extracted). The noise floor is an estimate from `.noise` in the held phase states, the kT/C of
-the sampled nodes and the measured rejection, because ngspice has no periodic noise analysis.
+Every figure below comes from the `signoff run` inside `.ci/run` on a clean clone of commit
+b583375 (2026-12-20). The amplifier, the CMFB and the RNSF network are simulated from their drawn
+layouts as extracted by Magic (capacitance only), the clock generator and the bias tree from
+their schematics with estimated wire loads, and the wires between the drawn blocks carry the
+loads of the floorplan (`make floorplan`). signoff labels such a mixed run as schematic. The
+noise floor is an estimate from `.noise` in the held phase states, the kT/C of the sampled nodes
+and the measured rejection, with every charge referred through the conversion gain measured at
+the same corner, because ngspice has no periodic noise analysis.
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| Conversion gain, -20 to +20 fF (mV/fF) | 25 to 35 | 29.49 | 25.70 | 34.09 |
-| Whole converter at +-32 fF, RNSF on (mV/fF) | 25 to 35 | 29.47 | 25.70 | 34.07 |
-| Settling against phases four times longer (%) | at most 0.1 | 0.055 | 0.011 | 0.055 |
-| Type-A rejection (dB) | at least 18 (stretch 26) | 49.4 | 54.7 | 46.3 |
-| Type-A rejection, 8 mismatch samples at tt (dB) | at least 18 | 47.1 worst | | |
-| Phase margin, differential loop, phase 3 (deg) | at least 55 | 88.0 | 88.6 | 87.5 |
-| Phase margin, common-mode loop, phase 3 (deg) | at least 45 | 86.1 | 86.9 | 86.2 |
-| Phase margin, offset-sampling loop, phase 1a (deg) | at least 45 | 90.5 | 78.8 | 94.0 |
-| Phase margin, noise-integration loop, phase 2 (deg) | at least 45 | 90.4 | 91.2 | 89.5 |
-| Output common mode, clocks 10 to 20 after power-up (mV) | at most 10 | 4.6 | 4.3 | 5.6 |
-| Noise floor, estimate (aF/rtHz) | at most 0.25 (stretch 0.15) | 0.181 | 0.178 | 0.187 |
+| Conversion gain, -20 to +20 fF (mV/fF) | 25 to 35 | 29.35 | 25.60 | 33.90 |
+| Whole converter at +-32 fF, RNSF on (mV/fF) | 25 to 35 | 29.34 | 25.60 | 33.88 |
+| Settling against phases four times longer (%) | at most 0.1 | 0.005 | 0.006 | 0.001 |
+| Type-A rejection (dB) | at least 18 (stretch 26) | 47.5 | 50.4 | 44.5 |
+| Type-A rejection, 8 mismatch samples at tt (dB) | at least 18 | 45.1 worst | | |
+| Phase margin, differential loop, phase 3 (deg) | at least 55 | 88.0 | 88.5 | 87.6 |
+| Phase margin, common-mode loop, phase 3 (deg) | at least 45 | 88.9 | 89.4 | 89.4 |
+| Phase margin, offset-sampling loop, phase 1a (deg) | at least 45 | 89.4 | 77.5 | 92.9 |
+| Phase margin, noise-integration loop, phase 2 (deg) | at least 45 | 90.1 | 90.7 | 89.3 |
+| Output common mode, clocks 10 to 20 after power-up (mV) | at most 10 | 5.7 | 6.7 | 5.5 |
+| Noise floor, estimate (aF/rtHz) | at most 0.25 (stretch 0.15) | 0.213 | 0.204 | 0.223 |
 | Power (uW) | at most 700 at tt | 300 | | |
-| Open-loop gain lost with the gates 160 mV low (dB) | at most 3 (project's own row) | 0.58 | 0.42 | 1.37 |
+| Open-loop gain lost with the gates 160 mV low (dB) | at most 3 (project's own row) | 0.51 | 0.37 | 1.21 |
+| First-stage common-mode loop, phase / gain margin (deg, dB) | at least 45 / 10 (own rows) | 89.6 / 23.1 | 88.9 / 24.0 | 89.9 / 23.2 |
+| vbcm servo, phase / gain margin (deg, dB) | at least 45 / 10 (own rows) | 70.2 / 18.1 | 77.0 / 17.5 | 62.1 / 17.7 |
 
 The corners are tt at 1.8 V and 27 C, slow (ss, 1.71 V, -20 C, resistors and capacitors high)
 and fast (ff, 1.89 V, 85 C, resistors and capacitors low). The noise stretch goal of 0.15 aF/rtHz
-is missed. The real-number model and its agreement with the transistors, the three drawn blocks
-and the rest of the open work are listed in `signoff/pending`.
+is missed. The real-number model and its agreement with the transistors, the model's planted
+fault and the datasheet are listed in `signoff/pending`.
+
+The three drawn blocks pass their own configurations in the same run: no error in the kit's
+KLayout deck or in Magic's full rules, an LVS match in netgen, and one row each on the extracted
+block alone.
+
+| Block | Size (um) | Own row | Limit | tt | slow | fast |
+|---|---|---|---|---|---|---|
+| amplifier | 162.0 x 83.3 | open-loop differential gain (dB) | at least 88.3 | 93.0 | 94.0 | 91.3 |
+| cmfb | 65.9 x 59.6 | share of a common-mode error removed by one refresh | 0.72 to 0.78 | 0.730 | 0.732 | 0.727 |
+| rnsf_network | 188.0 x 76.0 | CI seen by the outputs, over the schematic's CI | 0.991 to 1.011 | 1.008 | 1.007 | 1.009 |
+
+![The RNSF network, the amplifier and the CMFB as placed in the floorplan](doc/layout.png)
+
+A once-only run at nine crossings of the supply, temperature and process ranges, on the
+schematics, is recorded with its misses and mends in `doc/crossings.rst`.
 
 ## Pins
 
@@ -66,37 +87,48 @@ and the rest of the open work are listed in `signoff/pending`.
 
 ## Using it
 
-The project needs ngspice 45, the SKY130 kit under `$PDK_ROOT`, Python 3 with numpy, scipy and
-pytest, GNU make and `signoff`, the sign-off tool installed on the project's machines. Two
-commands do all the set-up:
+The project needs ngspice 45, the SKY130 kit under `$PDK_ROOT`, Magic and netgen, Python 3 with
+numpy, scipy and pytest, a Python with the `klayout` module for the layout script (`$PYTHON_EXE`
+where it is set, installed with pip where it is missing), GNU make and `signoff`, the sign-off
+tool installed on the project's machines. Two commands do all the set-up:
 
 | Command | What it does |
 |---|---|
 | `make typical` | simulates the whole converter at the typical corner and prints its figures |
-| `make test` | runs the measurement tests (pytest) and `signoff run` on every configuration in `signoff/` |
+| `make test` | runs the measurement tests (pytest), draws the blocks and runs `signoff run` on every configuration in `signoff/` |
 
 The last line of `signoff run` is its verdict. Only `SIGNOFF PASS` means signed off.
 `SIGNOFF OPEN` means that every check that failed is listed in `signoff/pending`, which CI prints,
 so the converter is not signed off while that list has rows.
 
-One 4 us frame of the whole converter at tt takes about 6 s of CPU in ngspice with the
-testbenches' 10 ns maximum step (38.7 s for a 6.5-frame convert run). An earlier state of the
-design took about 13 s a frame with a 2 ns step (85.6 s for the same run). CI (`.ci/run` on a
-clean clone, pytest and the whole `signoff run` with its planted fault) took 8 min 50 s of wall
-time and 56.5 min of CPU on 8 cores for commit 086b870, and 11 min 3 s for commit 2f55b30.
+| Other target | What it does |
+|---|---|
+| `make layout` | draws the amplifier, the CMFB and the RNSF network into `build/gds` |
+| `make floorplan` | places them as in the core, prints the wire loads between them and renders `doc/layout.png` |
+| `make crossings` | the once-only sweep at the crossings of the ranges (`sweeps/crossings.toml`, about 34 min on four cores), never run by CI |
+
+One 4 us frame of the whole converter at tt, with the three blocks extracted, takes about 11.6 s
+of CPU in ngspice with the testbenches' 10 ns maximum step (75.7 s for the 6.5-frame convert run
+of commit b583375). With every block as a schematic it took about 6 s (38.7 s for the same run at
+commit 2f55b30). CI (`.ci/run` on a clean clone, pytest, the layout, the three block
+configurations and the whole `signoff run` with its planted faults) took 20 min 25 s of wall time
+and 125 min of CPU on 8 cores for commit b583375.
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
 | `cells/` | one hand-written ngspice subcircuit per block, and the top level `springmass.spice` |
-| `benches/` | ngspice testbenches, their shared fixture and the noise command |
+| `layout/` | the layout script of the drawn blocks and the floorplan script |
+| `benches/` | ngspice testbenches, their shared fixture, the noise command and the testbench list that sign-off and the crossings sweep share |
 | `measure/` | the Python measurements that each testbench's post runs |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the sign-off configurations (the converter and each drawn block), the locked limits and the pending list |
+| `sweeps/` | the crossings sweep, outside CI |
 | `tests/` | pytest tests of the measurements, their input cases and the planted faults |
-| `doc/` | the design review record and the design notes |
+| `doc/` | the design review record, the design notes, the crossings record and the layout picture |
 
 The design departs from the plan in a few places, each with its reason in
 `doc/design_notes.rst`: the amplifier runs its input pair at about 840 uS with 0.85 pF of Miller
-capacitance, the Miller capacitor takes the role of the reference design's CH, and the CMFB
-refresh ratio is 0.75.
+capacitance, the Miller capacitor takes the role of the reference design's CH, the CMFB refresh
+ratio is 0.75, the nulling resistors use the kit's 0.69 um high-resistance poly, and the vbcm
+servo's zero resistor is 150 kOhm.
