@@ -138,8 +138,9 @@ The review read the five cells, the testbenches, the noise testbench and a conve
        through the CI that the gain gives. Ctotal comes from the RNSF-off shift through that CI.
        The reset state reads the differential noise, because the single-ended reading carried
        common-mode noise from the shared rotor, CCM plate and vcmo (see the design notes).
-     - noise row at every corner (0.213, 0.204 and 0.224 aF/rtHz at tt, slow and fast), and a
-       measure test that a CI 20 % off moves the floor by more than 15 %
+     - noise row at every corner (0.213, 0.204 and 0.223 aF/rtHz at tt, slow and fast in the CI
+       run of commit b583375), and a measure test that a CI 20 % off moves the floor by more than
+       15 %
    * - R7. The gain has about 3 % to spare at each end, and coupling that layout adds from a
        summing node to its own output adds to CI at every corner.
      - serious
@@ -153,8 +154,9 @@ The review read the five cells, the testbenches, the noise testbench and a conve
      - The stability testbench opens each at one transistor's transconductance in the
        third-phase state and prints its phase and gain margins. Own rows hold them to 45 degrees
        and 10 dB at every corner.
-     - stability testbench (first-stage loop 89.2 to 91.4 degrees and 22.6 to 23.7 dB, servo
-       54.8 to 67.0 degrees and 17.7 to 18.4 dB, schematic)
+     - stability testbench at every corner (first-stage loop 88.9 to 89.9 degrees and 23.1 to
+       24.0 dB, servo 62.1 to 77.0 degrees and 17.5 to 18.1 dB in the CI run of commit b583375),
+       and the crossings run (servo 50.8 degrees at its worst crossing)
    * - R9. Clock-generator gates at the default size gave no reason.
      - minor
      - Each such gate carries its reason.
