@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 
-.PHONY: typical test unit signoff layout floorplan crossings deps clean
+.PHONY: typical test unit signoff layout floorplan crossings spectra deps clean
 
 # whole converter at the typical corner, figures printed
 typical: deps
@@ -36,8 +36,13 @@ floorplan: layout
 crossings: deps
 	signoff run sweeps/crossings.toml -j 4
 
+# long spectra of the frame model with RNSF on and off at tt, slow and fast, outside CI
+spectra: deps layout
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
+	$(PYTHON) model/spectra.py
+
 deps:
-	@for tool in ngspice signoff; do \
+	@for tool in ngspice signoff verilator; do \
 		command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; \
 	done
 	@$(PYTHON) -c "import numpy, scipy, pytest" 2>/dev/null || \

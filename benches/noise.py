@@ -1,16 +1,13 @@
 #!/usr/bin/env python3
 """springmass noise floor: .noise in the held phase states, with its own gain and rejection runs."""
 
-import math
-import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from benches.decks import environment, preamble, project_deck, results, simulate  # noqa: E402
 from measure.errors import MeasureError  # noqa: E402
 from measure.gain import measure_gain  # noqa: E402
 from measure.noise import (charge_groups, feedback_capacitance, noise_floor_af_rthz,  # noqa: E402
@@ -40,27 +37,6 @@ ANCHORS = (("vainp", "inp", "v(xbench.inp)"), ("vainn", "inn", "v(xbench.inn)"),
 # sides. Their noise on one summing node is common mode, never reaches the differential output, and
 # made v(hinp) alone read a 2.83 pF node at tt where the island holds 3.4 pF.
 OUTPUTS = {"rst": "v(hinp,hinn)", "az": "v(hgp,hgn)", "ni": "v(houtp,houtn)", "p3": "v(houtp,houtn)"}
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise MeasureError(f"{name} is not set; run this bench through signoff")
-    return value
-
-
-def preamble():
-    header = Path(environment("SIGNOFF_HEADER")).read_text()
-    netlist = Path(environment("SIGNOFF_NETLIST")).read_text()
-    cells = Path(environment("PDK_ROOT")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-    if not cells.is_file():
-        raise MeasureError(f"kit standard cells not found at {cells}")
-    return "\n".join([
-        header, netlist,
-        f".include {cells}",
-        f".include {ROOT}/cells/springmass.spice",
-        f".include {ROOT}/benches/fixture.spice",
-    ])
 
 
 def held_deck():
@@ -95,51 +71,15 @@ def held_deck():
     return "\n".join(lines)
 
 
-def reused_deck(bench):
-    body = (ROOT / f"benches/{bench}.sp").read_text().splitlines()
-    kept = []
-    for line in body[1:]:
-        if not line.startswith(".include"):
-            kept.append(line)
-        if line.strip() == ".control":
-            kept.append("set num_threads=1")
-    return "\n".join([f"springmass noise: {bench} run", preamble()] + kept) + "\n"
-
-
-def simulate(name, text, folder):
-    deck = folder / f"{name}.sp"
-    deck.write_text(text)
-    run = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    (folder / f"{name}.log").write_text(run.stdout + run.stderr)
-    failed = re.search(r"(?im)^.*(error|too small|aborted).*$", run.stdout + run.stderr)
-    if run.returncode != 0 or failed:
-        reason = failed.group(0).strip() if failed else f"exit {run.returncode}"
-        raise MeasureError(f"{name}.sp: ngspice failed: {reason}")
-    return run.stdout
-
-
-def results(output, names):
-    found = dict(re.findall(r"^result (\w+) (\S+)$", output, re.M))
-    values = {}
-    for name in names:
-        if name not in found:
-            raise MeasureError(f"no result for {name} in the noise run")
-        value = float(found[name])
-        if not math.isfinite(value):
-            raise MeasureError(f"result {name} is not finite")
-        values[name] = value
-    return values
-
-
 def main():
     folder = Path(environment("SIGNOFF_DIR"))
     temp = float(environment("SIGNOFF_TEMP"))
     vdd = float(environment("SIGNOFF_VDD"))
 
-    held = results(simulate("held", held_deck(), folder), ["dvcm", *STATES])
-    simulate("gain", reused_deck("gain"), folder)
+    held = results(simulate("held", held_deck(), folder), ["dvcm", *STATES], "the noise run")
+    simulate("gain", project_deck("gain", "springmass noise: gain run"), folder)
     gain = measure_gain(folder / "gain.txt", GAIN_SKIP, vdd)["gain_mv_per_ff"]
-    simulate("rejection", reused_deck("rejection"), folder)
+    simulate("rejection", project_deck("rejection", "springmass noise: rejection run"), folder)
     rejection = measure_rejection(folder / "rejection_off.txt", folder / "rejection_on.txt", REJECTION_SKIP,
                                   vdd, EXPECTED_OFF_MV, TOLERANCE)
 
