@@ -719,6 +719,83 @@ Testbench start-up at the crossings
    range, which delayed the first noise integration by a frame at ss, 85 C with low passives.
    They now start empty, as after power-up.
 
+Frame model
+-----------
+
+The frame model (model/springmass_model_pkg.sv, run in Verilator) treats each summing node as a
+floating island. From the moment the reset switch opens to the end of phase 3 no switch touches
+it, so its charge is conserved, and each phase is one solve of three linear equations per side:
+the island's charge, the charge frozen on the gate behind COSA at the end of the autozero, and the
+amplifier, which drives the differential output to -A0 times the gate difference while the CMFB
+holds the common mode. The summing nodes' common mode is left free, so dVcm comes out of the
+charges as it does in the circuit. Each phase's output settles from where it started with one
+closed-loop time constant.
+
+=====================  ===========================================================================
+Parameter              Source at each corner
+=====================  ===========================================================================
+CI, CNI                AC current into the summing node with the outputs driven differentially,
+                       in the held phase-3 and phase-2 states (wiring to the outputs included)
+CNC                    current from vcmo into the summing node in phase 3, RNSF on less RNSF off
+CCM, COSA              current from vref and from the gates into the summing node, phase 3
+island totals          current of the driven summing node in phases 2 and 3, RNSF on and off
+A0, tau2, tau3         the amplifier's open-loop sweep under each phase's load, closed by the
+                       feedback factor that the capacitances give
+gate capacitance       the amplifier's gate admittance at the loop's crossover, plus the
+                       network's gate wiring
+sigma2, sigma3         the amplifier's open-loop output noise over its gain, shaped by the
+                       closed loop and integrated from 1 kHz to 1 GHz
+sensor                 cstatic and cparasitic of the testbench fixture
+phase lengths          1.35 us and 1.95 us, from the clock generator's phase table
+=====================  ===========================================================================
+
+The network runs use the extracted RNSF network and the amplifier runs the extracted amplifier,
+so the model sees the same CI as the converter. kT/C is drawn from one seeded generator on the
+gate when the autozero opens (COSA plus the gate), on the summing node when the reset opens (the
+island at reset) and on CNC's plate b when its vref switch opens. CI and CNI get no draw of their
+own. Their bottom-plate switches open while the summing node is already floating, and the island's
+charge does not depend on the voltage that a bottom plate held before it was switched, so their
+thermal noise is frozen once, with the reset charge. The noise estimate counts 3 CI of sampling
+kT/C (21.6 aC per side at tt) and so counts CI and CNI twice. We kept it, because it errs high, by
+about 5 % of the floor at tt.
+
+The model testbench (`model`) prints the model's gain, settling, rejection and floor next to the
+gain of the whole converter on transistors, run again in its own folder. The table gives
+`signoff sim` of that testbench at commit 5df1c5c, with the three drawn blocks extracted. The
+transistor figures beside it are from the CI run of b583375 (same circuits).
+
+=======================================  =======  =======  =======
+Figure                                   tt       slow     fast
+=======================================  =======  =======  =======
+Model gain (mV/fF)                       29.52    25.72    34.16
+Transistor gain in the same run (mV/fF)  29.35    25.60    33.90
+Gain error (%)                           0.57     0.46     0.77
+Model settling (%)                       0.0001   0.00002  0.0011
+Transistor settling (%)                  0.005    0.006    0.001
+Model rejection (dB)                     51.0     53.1     47.9
+Transistor rejection (dB)                47.5     50.4     44.5
+Model floor, 2^15 frames (aF/rtHz)       0.207    0.198    0.217
+Noise estimate (aF/rtHz)                 0.213    0.204    0.223
+Model floor, RNSF off (aF/rtHz)          0.599    0.534    0.679
+Noise estimate, RNSF off (aF/rtHz)       0.720    0.602    0.825
+=======================================  =======  =======  =======
+
+The model's gain sits 0.5 to 0.8 % above the transistors'. The model leaves out the charge that
+the switches inject and the amplifier's nonlinearity over the +-20 fF sweep, and we have not
+split the gap between them. Its settling error is one exponential, exp(-1.95 us / tau3), and lies
+under the transistors' at tt and slow. The transistor figure also holds what the model lacks
+(slewing at the start of phase 3, leakage over the four-times-longer frame, the CMFB's refresh),
+which this testbench does not separate. Its rejection is limited by the phase-2 loop gain
+(about 0.25 % of charge left behind at tt) with CNC and CNI within 0.05 % of each other, while
+the transistors also inject charge that RNSF does not see, and they reject 3 dB less.
+
+With RNSF off the model's floor is 11 to 18 % under the estimate. The model draws the autozero
+error as kT over COSA plus the gate, 118 aC per side at tt once referred to the summing node,
+where the estimate's .noise reading of the held autozero state gives 151 aC. That reading also
+holds the first stage's own noise in its unity-gain autozero loop, which the model leaves out, so
+the estimate is the better of the two for RNSF off. With RNSF on the type-A charges are rejected
+and the two agree within 3 %.
+
 Planted faults
 --------------
 

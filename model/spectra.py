@@ -34,7 +34,10 @@ def printed(path, name):
     found = re.findall(rf"^{name} = (\S+)$", path.read_text(), re.M)
     if len(found) != 1:
         raise MeasureError(f"{path}: {len(found)} values of {name}")
-    return float(found[0])
+    try:
+        return float(found[0])
+    except ValueError:
+        raise MeasureError(f"{path}: {name} = {found[0]} is not a number") from None
 
 
 def parameters(path):
@@ -42,10 +45,13 @@ def parameters(path):
         raise MeasureError(f"{path}: not found")
     values = {}
     for number, line in enumerate(path.read_text().splitlines(), start=1):
-        match = re.fullmatch(r"\+(\w+)=(\S+)", line.strip())
+        match = re.fullmatch(r"\+(\w+)=([-+0-9.eE]+)", line.strip())
         if not match:
             raise MeasureError(f"{path}: line {number} is not +name=value")
-        values[match.group(1)] = float(match.group(2))
+        try:
+            values[match.group(1)] = float(match.group(2))
+        except ValueError:
+            raise MeasureError(f"{path}: line {number} holds no number") from None
     return values
 
 

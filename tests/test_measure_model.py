@@ -207,3 +207,31 @@ def test_gain_error_pct():
         gain_error_pct(29.5, 0.0)
     with pytest.raises(MeasureError):
         gain_error_pct(float("nan"), 29.3)
+
+
+# files that the spectra script reads back
+
+def test_spectra_reads_printed_figures(tmp_path):
+    from model.spectra import parameters, printed
+
+    log = tmp_path / "command.log"
+    log.write_text("# model\ngain_mv_per_ff = 29.517\nfloor_af_rthz = 0.207\n")
+    assert printed(log, "gain_mv_per_ff") == pytest.approx(29.517)
+    with pytest.raises(MeasureError, match="0 values"):
+        printed(log, "floor_rnsf_off_af_rthz")
+    log.write_text("gain_mv_per_ff = 29.5\ngain_mv_per_ff = 29.6\n")
+    with pytest.raises(MeasureError, match="2 values"):
+        printed(log, "gain_mv_per_ff")
+    with pytest.raises(MeasureError, match="not found"):
+        printed(tmp_path / "none.log", "gain_mv_per_ff")
+    log.write_text("gain_mv_per_ff = twenty\n")
+    with pytest.raises(MeasureError, match="not a number"):
+        printed(log, "gain_mv_per_ff")
+
+    values = tmp_path / "model_parameters.txt"
+    values.write_text("+ci_p=3.7784e-14\n+a0=44870\n")
+    assert parameters(values) == pytest.approx({"ci_p": 3.7784e-14, "a0": 44870})
+    for garbled in ("ci_n 3.7e-14", "+ci_n=abc", "+ci_n=1e-3e"):
+        values.write_text(f"+ci_p=3.7784e-14\n{garbled}\n")
+        with pytest.raises(MeasureError, match="line 2"):
+            parameters(values)
