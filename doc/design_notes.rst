@@ -731,3 +731,35 @@ The CNC fault no longer failed the rejection row
    wrong polarity, and rejection falls to -4.2 dB at tt. The layout has its own fault, the
    capacitor array's unit with the generator's full top-plate strap, which the RNSF network's
    own row catches at 1.056.
+
+CNC drawn at half the width of CNI
+   The second circuit fault is a sizing slip in the RNSF network. Both CNC capacitors are drawn
+   2.09 um wide and 4.18 um long, half the width of the array unit, in the schematic and in the
+   layout script alike. LVS still matches, so the slip reaches every testbench through the
+   extracted network. CNI and CNC are parameters of the charge-transfer model, which will take them
+   from block runs, and the fault moves CNC to about half of CNI. The phase-3 cancellation then
+   leaves about half of a reset error at the output, and the rejection row catches the fault at
+   every corner.
+
+   ==================================================  =======  =======  =======
+   Figure                                              tt       slow     fast
+   ==================================================  =======  =======  =======
+   CNI seen by the outputs (fF)                        37.85    44.02    32.28
+   CNC seen by the outputs (fF)                        37.82    43.99    32.25
+   CNC seen by the outputs, fault (fF)                 19.67    23.31    16.44
+   CNC over CNI, fault                                 0.520    0.530    0.509
+   Rejection (dB)                                      47.5     50.4     44.5
+   Rejection, fault (dB)                               6.3      6.5      6.1
+   RNSF-on over RNSF-off shift, fault                  0.482    0.472    0.493
+   ==================================================  =======  =======  =======
+
+   The shift that is left follows 1 - CNC/CNI (0.480, 0.471 and 0.491), which the model should
+   reproduce. Rejection comes from ``signoff sim signoff/springmass.toml rejection --corner
+   CORNER --samples 0`` on two copies of commit 1e6cff4, one with the patch applied, each with its
+   layout redrawn. The amplifier, CMFB and RNSF network were extracted, and the clock generator and
+   bias tree were schematics. CNI and CNC come from a copy of the RNSF block testbench run outside
+   CI on the same extracted networks. It reads CNI with its bottom plate on its own output, and
+   CNC with plate a on the other output and plate b on the summing node, each as summing-node
+   charge per volt of differential output at 10 kHz. CNI does not change with the fault. The
+   patched layout passed ``signoff run signoff/rnsf_network.toml --only drc,lvs``. The sign-off
+   faults check itself was not run on this entry.
