@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 
-.PHONY: typical test unit signoff layout floorplan crossings deps clean
+.PHONY: typical test unit signoff layout floorplan crossings curves deps clean
 
 # whole converter at the typical corner, figures printed
 typical: deps
@@ -35,6 +35,16 @@ floorplan: layout
 # once-only sweep at the crossings of the supply, temperature and process ranges, outside CI
 crossings: deps
 	signoff run sweeps/crossings.toml -j 4
+
+# datasheet curves from typical runs on the extracted core, outside CI
+CURVE_BENCHES := gain settling stability
+
+curves: deps layout
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
+	@for bench in $(CURVE_BENCHES); do \
+		signoff sim signoff/springmass.toml $$bench --corner tt --samples 0 || exit 1; \
+	done
+	$(PYTHON) doc/curves.py $(foreach bench,$(CURVE_BENCHES),--$(bench) build/signoff/springmass.sim.$(bench)/spec/$(bench)/tt)
 
 deps:
 	@for tool in ngspice signoff; do \
