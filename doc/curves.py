@@ -182,7 +182,7 @@ def plot_settling(run, out):
     top.set_xlabel("time (us)")
     top.set_ylabel("outp - outn (mV)")
     top.grid(True, linewidth=0.3)
-    top.legend(fontsize=8, loc="lower left")
+    top.legend(fontsize=8, loc="lower right")
 
     # The falling edge of valid turns the samplers' switches off, which moves the differential
     # output by under 1 mV in the last few ns. Each frame is measured against its level just
