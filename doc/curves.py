@@ -152,6 +152,8 @@ def plot_gain(run, out):
     top.plot(dc, output, "o", color="black", markersize=4, label="end of phase 3")
     top.set_ylabel("outp - outn (mV)")
     top.grid(True, linewidth=0.3)
+    reach = np.abs(output).max()
+    top.set_ylim(-1.15 * reach, 1.6 * reach)
     top.legend(fontsize=8, loc="upper left")
 
     bottom.axhline(0, color="tab:blue", linewidth=1)
@@ -182,11 +184,13 @@ def plot_settling(run, out):
     top.set_xlabel("time (us)")
     top.set_ylabel("outp - outn (mV)")
     top.grid(True, linewidth=0.3)
-    top.legend(fontsize=8, loc="lower right")
+    reach = np.abs(output).max()
+    top.set_ylim(-1.15 * reach, 1.6 * reach)
+    top.legend(fontsize=8, loc="upper left")
 
-    # The falling edge of valid turns the samplers' switches off, which moves the differential
-    # output by under 1 mV in the last few ns. Each frame is measured against its level just
-    # before that, so the curve shows the loop's settling and not the kick.
+    # The differential output moves by under 1 mV in the last few ns, as valid falls and the
+    # samplers' switches open. Each frame is measured against its level just before that, so
+    # the curve shows the loop's settling and not the kick.
     for end, sample in zip(frames.time, frames.differential_mv):
         earlier = starts[starts < end]
         if not earlier.size:
