@@ -152,8 +152,6 @@ def plot_gain(run, out):
     top.plot(dc, output, "o", color="black", markersize=4, label="end of phase 3")
     top.set_ylabel("outp - outn (mV)")
     top.grid(True, linewidth=0.3)
-    reach = np.abs(output).max()
-    top.set_ylim(-1.15 * reach, 1.6 * reach)
     top.legend(fontsize=8, loc="upper left")
 
     bottom.axhline(0, color="tab:blue", linewidth=1)
