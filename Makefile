@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 
-.PHONY: typical test unit signoff layout floorplan crossings spectra deps clean
+.PHONY: typical test unit signoff layout floorplan crossings spectra curves deps clean
 
 # whole converter at the typical corner, figures printed
 typical: deps
@@ -40,6 +40,17 @@ crossings: deps
 spectra: deps layout
 	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
 	$(PYTHON) model/spectra.py
+
+# datasheet curves from typical runs on the extracted core, outside CI
+CURVE_BENCHES := gain settling stability
+
+curves: deps layout
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
+	@for bench in $(CURVE_BENCHES); do \
+		signoff sim signoff/springmass.toml $$bench --corner tt --samples 0 || exit 1; \
+	done
+	$(PYTHON) doc/curves.py $(foreach bench,$(CURVE_BENCHES),--$(bench) build/signoff/springmass.sim.$(bench)/spec/$(bench)/tt)
+>>>>>>> sheet-0032
 
 deps:
 	@for tool in ngspice signoff verilator; do \
