@@ -50,7 +50,6 @@ curves: deps layout
 		signoff sim signoff/springmass.toml $$bench --corner tt --samples 0 || exit 1; \
 	done
 	$(PYTHON) doc/curves.py $(foreach bench,$(CURVE_BENCHES),--$(bench) build/signoff/springmass.sim.$(bench)/spec/$(bench)/tt)
->>>>>>> sheet-0032
 
 deps:
 	@for tool in ngspice signoff verilator; do \
