@@ -1,4 +1,4 @@
-springmass gain: dC = -20, -10, 0, 10, 20 fF frames after two warm-up frames
+springmass gain: dC = -20, -10, 0, 10, 20 fF frames after three warm-up frames
 .include cells/springmass.spice
 .include benches/fixture.spice
 .param period=4u
@@ -24,7 +24,7 @@ xbench clk rnsf_en dcf verr outp outn valid vdd vddb vss testbench
 + v(xbench.xdut.xclock.held)=0 v(xbench.xdut.xclock.ramp)=0
 
 .save v(valid) v(outp) v(outn) v(dcf)
-.tran 10n {7.5*period}
+.tran 10n {7.6*period}
 
 .control
 set wr_singlescale

@@ -35,7 +35,7 @@ SETTLING_SKIP = 3
 ERROR_V = 2e-3
 NOISE_FRAMES = 1 << 15
 NOISE_SEED = 20261221
-TRANSISTOR_GAIN_SKIP = 2
+TRANSISTOR_GAIN_SKIP = 3
 
 
 def phase_loop(frequency, gain, admittance, feedback, island, cosa, cgate_network):

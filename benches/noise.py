@@ -18,7 +18,7 @@ SAMPLE_RATE = 250e3
 VREF = 0.6
 EXPECTED_OFF_MV = 180
 TOLERANCE = 0.35
-GAIN_SKIP = 2
+GAIN_SKIP = 3
 REJECTION_SKIP = 3
 
 # phase-line states (s_az s_rst s_p1 s_p2 s_p3) and the instant in the third frame

@@ -173,6 +173,16 @@ Gain margin against the sensor and against layout
    summing nodes, CI's top plate and the gate wiring, and the extracted coupling is checked
    before the core is signed off. CI is re-centred on the extracted gain if the gain moves.
 
+The gain testbench never sampled its +20 fF frame
+   The transient stopped at 30 us, and valid falls for the +20 fF frame 0.9 ns later, so the gain
+   row was fitted over -20 to +10 fF and a second 0 fF frame left over from the warm-up. Every
+   gain figure up to commit aba1fc6 carries this (29.35 mV/fF at tt in the CI run of b583375).
+   The transient now runs to 7.6 periods and the fit skips three warm-up frames, in the gain
+   post and in the noise and model testbenches that run the same deck. The fit then holds exactly
+   -20, -10, 0, +10 and +20 fF and reads 29.348 mV/fF at tt (``signoff sim`` of the gain testbench
+   with the fix on commit aba1fc6, extracted core). The settling testbench loses its last frame
+   the same way, which only leaves one kept frame fewer, and was left as it is.
+
 Noise estimate
 --------------
 
@@ -813,8 +823,8 @@ CNC drawn at half the width of CNI
    The second circuit fault is a sizing slip in the RNSF network. Both CNC capacitors are drawn
    2.09 um wide and 4.18 um long, half the width of the array unit, in the schematic and in the
    layout script alike. LVS still matches, so the slip reaches every testbench through the
-   extracted network. CNI and CNC are parameters of the charge-transfer model, which will take them
-   from block runs, and the fault moves CNC to about half of CNI. The phase-3 cancellation then
+   extracted network. CNI and CNC are parameters of the frame model, which takes them from block
+   runs, and the fault moves CNC to about half of CNI. The phase-3 cancellation then
    leaves about half of a reset error at the output, and the rejection row catches the fault at
    every corner.
 
@@ -830,8 +840,13 @@ CNC drawn at half the width of CNI
    RNSF-on over RNSF-off shift, fault                  0.482    0.472    0.493
    ==================================================  =======  =======  =======
 
-   The shift that is left follows 1 - CNC/CNI (0.480, 0.471 and 0.491), which the model should
-   reproduce. Rejection comes from ``signoff sim signoff/springmass.toml rejection --corner
+   The shift that is left follows 1 - CNC/CNI (0.480, 0.471 and 0.491). The model testbench on a
+   copy of commit c120d73 with the patch applied and the layout redrawn (``signoff sim
+   signoff/springmass.toml model --corner tt,slow,fast``) read CNC at 19.68, 23.32 and 16.45 fF
+   from its network run, and the model's rejection fell from 51.0, 53.1 and 47.9 dB to 6.35,
+   6.53 and 6.16 dB, within 0.1 dB of the transistors. The model's floor rose from 0.207 to
+   0.364 aF/rtHz at tt (0.325 at slow, 0.413 at fast), while its gain stayed within 0.9 % of the
+   transistors'. Rejection comes from ``signoff sim signoff/springmass.toml rejection --corner
    CORNER --samples 0`` on two copies of commit 1e6cff4, one with the patch applied, each with its
    layout redrawn. The amplifier, CMFB and RNSF network were extracted, and the clock generator and
    bias tree were schematics. CNI and CNC come from a copy of the RNSF block testbench run outside

@@ -24,6 +24,8 @@ from measure.model import floor_af_rthz  # noqa: E402
 CORNERS = ("tt", "slow", "fast")
 FRAMES = 1 << 16
 SEGMENT = 8192
+# shorter segments for the picture, averaged more
+PLOT_SEGMENT = 1024
 BAND = 1e3
 
 
@@ -86,10 +88,20 @@ def corner_spectra(corner):
 def density(out, gain):
     from scipy.signal import welch
 
-    return welch(np.asarray(out) * 1e3 / abs(gain) * 1e3, fs=RATE, nperseg=SEGMENT, detrend="constant")
+    return welch(np.asarray(out) * 1e3 / abs(gain) * 1e3, fs=RATE, nperseg=PLOT_SEGMENT, detrend="constant")
 
 
-def plot(results, path):
+def commit():
+    """Short hash of HEAD, marked where tracked files differ from it."""
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    if head.returncode != 0:
+        raise MeasureError("cannot read the commit")
+    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                             capture_output=True, text=True)
+    return head.stdout.strip() + (" with local changes" if changed.stdout.strip() else "")
+
+
+def plot(results, path, made_at):
     import matplotlib
 
     matplotlib.use("Agg")
@@ -104,9 +116,11 @@ def plot(results, path):
     axis.axvline(BAND, color="grey", linewidth=0.6)
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("input-referred (aF/rtHz)")
-    axis.set_title(f"Frame model, {FRAMES} frames at 250 kHz, seed {NOISE_SEED}", fontsize=9)
+    axis.set_title(f"Frame model, {FRAMES} frames at 250 kHz, seed {NOISE_SEED}, make spectra at {made_at}",
+                   fontsize=8)
     axis.grid(True, which="both", linewidth=0.3)
-    axis.legend(fontsize=7, ncol=3)
+    axis.set_ylim(0, None)
+    axis.legend(fontsize=7, ncol=3, loc="upper left")
     figure.tight_layout()
     figure.savefig(path)
 
@@ -127,13 +141,14 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--reuse", action="store_true", help="read the runs already in build/spectra")
     arguments = parser.parse_args()
+    made_at = commit()
     if not arguments.reuse:
         simulate()
     results = [corner_spectra(corner) for corner in CORNERS]
     text = table(results)
     (OUT / "table.rst").write_text(text)
     print(text, end="")
-    plot(results, ROOT / "doc/spectra.png")
+    plot(results, ROOT / "doc/spectra.png", made_at)
     return 0
 
 
