@@ -731,3 +731,27 @@ The CNC fault no longer failed the rejection row
    wrong polarity, and rejection falls to -4.2 dB at tt. The layout has its own fault, the
    capacitor array's unit with the generator's full top-plate strap, which the RNSF network's
    own row catches at 1.056.
+
+The CMFB connect phase overlapping its precharge
+   The second fault in the clock generator buffers cmc from p13 instead of p1e. Both lines are
+   high through phase 1, so the slip is easy to miss on the schematic, but cmc then stays high
+   through phase 3 as well, while cmp holds the precharge switches closed. Each output is tied
+   to vcmo through two refresh switches while the converter amplifies, and the gain row catches
+   it at every corner. The figures are from the gain testbench
+   (``signoff sim signoff/springmass.toml gain --corner CORNER --samples 0``) on commit 1e6cff4,
+   unpatched and with the patch applied, with the amplifier, CMFB and RNSF network extracted and
+   the clock generator and bias tree as schematics. The limit is 25 to 35 mV/fF.
+
+   ===================  ======  ======  ======
+   Gain (mV/fF)         tt      slow    fast
+   ===================  ======  ======  ======
+   unpatched            29.35   25.60   33.90
+   cmc from p13         13.16   19.06   8.24
+   ===================  ======  ======  ======
+
+   Slips in the nesting make a weak test, because charge on the summing nodes is conserved
+   across most overlaps and RNSF cancels whatever charge the reset edge freezes. In the rejection
+   testbench on the same commit, p2 closing at done instead of done_30 gave 47.9 dB at tt, and
+   nbr taken from p12_b, so that plate b leaves vref together with n2, gave 32.2 dB at tt. With
+   nbr taken from p3, plate b leaves vref about 0.7 ns after nbs and n13 close at tt, where
+   rejection fell to 14.5 dB, and it stayed at 22.1 and 23.9 dB at slow and fast.
