@@ -539,10 +539,62 @@ without a glitch (design notes, section Clock generator). The toggle was not run
 Real-number model
 -----------------
 
-This section is not filled in yet, because the real-number SystemVerilog model is not built. It
-will give the model's conversion gain against the transistors at tt, slow and fast (the
-specification allows 3 %), and the long output spectra with RNSF enabled and disabled. No figure
-of the model exists, and none in this datasheet comes from it.
+The frame model is a real-number SystemVerilog description of one conversion, run in Verilator.
+Each summing node is a floating island from the opening of the reset switch to the end of
+phase 3, so the model solves the charge balance of each island, the charge frozen on each gate at
+the end of the autozero and the amplifier's finite gain once per phase, and lets each phase
+settle with one closed-loop time constant. It draws seeded kT/C charges where the switches freeze
+them (the gate at the end of the autozero, the summing node at the end of the reset, CNC's plate
+b at the end of phase 2) and adds the amplifier's noise sampled at the ends of phases 2 and 3.
+Its parameters come from block runs at the same corner: the extracted RNSF network held in the
+phase-2 and phase-3 states gives CI, CNI, CNC, CCM, COSA and the summing-node totals, and the
+extracted amplifier under each phase's load gives the open-loop gain, the closed-loop time
+constants, the gate capacitance and the sampled noise. The model testbench then runs the gain
+testbench on transistors in its own folder, and the agreement row holds the two gains within
+3 %.
+
+=======================================  =======  =======  =======  ==========
+Figure (make spectra, commit cba1c4c)    tt       slow     fast     Source
+=======================================  =======  =======  =======  ==========
+Model conversion gain (mV/fF)            29.52    25.72    34.16    model
+Transistor conversion gain (mV/fF)       29.35    25.60    33.90    extracted
+Gain error, at most 3 (%)                0.58     0.46     0.77     both
+Model rejection (dB)                     51.0     53.1     47.9     model
+Model settling error (%)                 0.0001   0.00002  0.0011   model
+Amplifier open-loop gain (dB)            93.0     94.0     91.3     extracted
+Phase-3 closed-loop time constant (ns)   144      125      171      extracted
+=======================================  =======  =======  =======  ==========
+
+The transistor figures in this table are from the model testbench's own run of the gain
+testbench. The open-loop gain and the time constant are parameters that the model testbench
+reads from the extracted amplifier, closed with the feedback factor of the extracted network.
+
+The model's gain sits 0.5 to 0.8 % above the transistors'. Its rejection is limited by the
+phase-2 loop gain and comes out about 3 dB above the transistors', which also inject switch
+charge that RNSF does not see.
+
+The long spectra below are 2^16 frames of the model at each corner with RNSF on and off (fixed
+seed), from ``make spectra``, which also runs the noise testbench for the estimate beside them.
+
+=======  ===================  ==========  ===================  ==========
+Corner   RNSF on, model       estimate    RNSF off, model      estimate
+=======  ===================  ==========  ===================  ==========
+tt       0.209                0.213       0.607                0.748
+slow     0.200                0.204       0.542                0.621
+fast     0.220                0.223       0.688                0.858
+=======  ===================  ==========  ===================  ==========
+
+Floors in aF/rtHz over the 1 kHz band, model and noise testbench of ``make spectra`` at commit
+cba1c4c on the extracted core.
+
+.. image:: spectra.png
+   :alt: Input-referred spectra of the frame model with RNSF on and off at tt, slow and fast
+
+With RNSF on the model and the estimate agree within about 2 %. With RNSF off the model lies
+13 to 20 % under the estimate, because it draws the autozero error as kT/C alone, while the
+estimate's reading of the held autozero state also holds the first stage's own noise in its
+unity-gain loop (design notes, section Frame model). The spectra are white, as every charge is
+sampled once per frame.
 
 Not verified
 ------------

@@ -770,25 +770,32 @@ kT/C (21.6 aC per side at tt) and so counts CI and CNI twice. We kept it, becaus
 about 5 % of the floor at tt.
 
 The model testbench (`model`) prints the model's gain, settling, rejection and floor next to the
-gain of the whole converter on transistors, run again in its own folder. The table gives
-`signoff sim` of that testbench at commit 5df1c5c, with the three drawn blocks extracted. The
-transistor figures beside it are from the CI run of b583375 (same circuits).
+gain of the whole converter on transistors, run again in its own folder. ``make spectra`` runs the
+model and noise testbenches through ``signoff sim`` at tt, slow and fast and reruns the model that
+the model testbench built, with its parameters, for 2^16 frames with RNSF on and off (seed
+20261221, one-sided spectrum in 8192-frame segments, mean over the band up to 1 kHz). The table
+gives ``make spectra`` at commit cba1c4c, with the three drawn blocks extracted. The transistor
+settling is from the CI run of b583375 (same circuits).
 
 =======================================  =======  =======  =======
 Figure                                   tt       slow     fast
 =======================================  =======  =======  =======
 Model gain (mV/fF)                       29.52    25.72    34.16
 Transistor gain in the same run (mV/fF)  29.35    25.60    33.90
-Gain error (%)                           0.57     0.46     0.77
+Gain error (%)                           0.58     0.46     0.77
 Model settling (%)                       0.0001   0.00002  0.0011
 Transistor settling (%)                  0.005    0.006    0.001
 Model rejection (dB)                     51.0     53.1     47.9
 Transistor rejection (dB)                47.5     50.4     44.5
-Model floor, 2^15 frames (aF/rtHz)       0.207    0.198    0.217
+Model floor, 2^16 frames (aF/rtHz)       0.209    0.200    0.220
 Noise estimate (aF/rtHz)                 0.213    0.204    0.223
-Model floor, RNSF off (aF/rtHz)          0.599    0.534    0.679
-Noise estimate, RNSF off (aF/rtHz)       0.720    0.602    0.825
+Model floor, RNSF off (aF/rtHz)          0.607    0.542    0.688
+Noise estimate, RNSF off (aF/rtHz)       0.748    0.621    0.858
 =======================================  =======  =======  =======
+
+The model's floors sit 1.7 to 2.2 % under the estimate with RNSF on and 12.8 to 19.8 % under it
+with RNSF off. No corner is 20 % apart, but fast comes close. The model testbench's own floor,
+from 2^15 frames, read 0.207, 0.198 and 0.217 aF/rtHz in the same run.
 
 The model's gain sits 0.5 to 0.8 % above the transistors'. The model leaves out the charge that
 the switches inject and the amplifier's nonlinearity over the +-20 fF sweep, and we have not
@@ -796,14 +803,14 @@ split the gap between them. Its settling error is one exponential, exp(-1.95 us 
 under the transistors' at tt and slow. The transistor figure also holds what the model lacks
 (slewing at the start of phase 3, leakage over the four-times-longer frame, the CMFB's refresh),
 which this testbench does not separate. Its rejection is limited by the phase-2 loop gain
-(about 0.25 % of charge left behind at tt) with CNC and CNI within 0.05 % of each other, while
-the transistors also inject charge that RNSF does not see, and they reject 3 dB less.
+(about 0.25 % of charge left behind at tt) with CNC and CNI within 0.05 % of each other. The
+transistors reject about 3 dB less, and we have not split what the model leaves out there either.
 
-With RNSF off the model's floor is 11 to 18 % under the estimate. The model draws the autozero
-error as kT over COSA plus the gate, 118 aC per side at tt once referred to the summing node,
-where the estimate's .noise reading of the held autozero state gives 151 aC. That reading also
-holds the first stage's own noise in its unity-gain autozero loop, which the model leaves out, so
-the estimate is the better of the two for RNSF off. With RNSF on the type-A charges are rejected
+With RNSF off the model's floor is 13 to 20 % under the estimate. The model draws the autozero
+error as kT over COSA plus the gate, about 118 aC per side at tt once referred to the summing
+node, where the estimate's .noise reading of the held autozero state gives 158 aC in the same
+run. That reading also holds the first stage's own noise in its unity-gain autozero loop, which
+the model leaves out, so the estimate is the better of the two for RNSF off. With RNSF on the type-A charges are rejected
 and the two agree within 3 %.
 
 Planted faults

@@ -88,9 +88,10 @@ schematics, is recorded with its misses and mends in `doc/crossings.rst`.
 ## Using it
 
 The project needs ngspice 45, the SKY130 kit under `$PDK_ROOT`, Magic and netgen, Python 3 with
-numpy, scipy and pytest, a Python with the `klayout` module for the layout script (`$PYTHON_EXE`
-where it is set, installed with pip where it is missing), GNU make and `signoff`, the sign-off
-tool installed on the project's machines. Two commands do all the set-up:
+numpy, scipy and pytest, Verilator 5 with a C++ compiler for the frame model, a Python with the
+`klayout` module for the layout script (`$PYTHON_EXE` where it is set, installed with pip where it
+is missing), GNU make and `signoff`, the sign-off tool installed on the project's machines. The
+targets outside CI also use matplotlib, which they install with pip where it is missing. Two commands do all the set-up:
 
 | Command | What it does |
 |---|---|
@@ -106,6 +107,8 @@ so the converter is not signed off while that list has rows.
 | `make layout` | draws the amplifier, the CMFB and the RNSF network into `build/gds` |
 | `make floorplan` | places them as in the core, prints the wire loads between them and renders `doc/layout.png` |
 | `make crossings` | the once-only sweep at the crossings of the ranges (`sweeps/crossings.toml`, about 34 min on four cores), never run by CI |
+| `make spectra` | runs the model and noise testbenches at tt, slow and fast, reruns the frame model for 2^16 frames with RNSF on and off, prints the floors against the estimate and draws `doc/spectra.png` |
+| `make curves` | runs the gain, settling and stability testbenches at tt and draws the datasheet's curves into `doc/` |
 
 One 4 us frame of the whole converter at tt, with the three blocks extracted, takes about 11.6 s
 of CPU in ngspice with the testbenches' 10 ns maximum step (75.7 s for the 6.5-frame convert run
@@ -120,12 +123,13 @@ and 125 min of CPU on 8 cores for commit b583375.
 |---|---|
 | `cells/` | one hand-written ngspice subcircuit per block, and the top level `springmass.spice` |
 | `layout/` | the layout script of the drawn blocks and the floorplan script |
-| `benches/` | ngspice testbenches, their shared fixture, the noise command and the testbench list that sign-off and the crossings sweep share |
+| `benches/` | ngspice testbenches, their shared fixture, the noise and model commands and the testbench list that sign-off and the crossings sweep share |
+| `model/` | the frame model in SystemVerilog and the spectra script |
 | `measure/` | the Python measurements that each testbench's post runs |
 | `signoff/` | the sign-off configurations (the converter and each drawn block), the locked limits and the pending list |
 | `sweeps/` | the crossings sweep, outside CI |
 | `tests/` | pytest tests of the measurements, their input cases and the planted faults |
-| `doc/` | the design review record, the design notes, the crossings record and the layout picture |
+| `doc/` | the datasheet with its curves and the script that draws them, the design review record, the design notes and the crossings record |
 
 The design departs from the plan in a few places, each with its reason in
 `doc/design_notes.rst`: the amplifier runs its input pair at about 840 uS with 0.85 pF of Miller
