@@ -1,8 +1,6 @@
 springmass-readout datasheet
 ============================
 
-*Draft.* The section on the real-number model is not filled in yet.
-
 springmass-readout is a fully differential switched-capacitor capacitance-to-voltage converter
 on SKY130 for a differential MEMS accelerometer. It converts one sample per 250 kHz clock period
 and delivers a differential voltage that is valid at the end of each period, for a 1 pF sampling
@@ -22,7 +20,7 @@ Power at 1.8 V                                           300 uW
 Supply, temperature                                      1.71 to 1.89 V, -20 to 85 C
 =======================================================  ==============================
 
-The measured figures in this table come from the CI run of commit b583375, described under
+The measured figures in this table come from the CI run of commit c2d0d8c, described under
 Results.
 
 How it works
@@ -83,7 +81,7 @@ stepping down while CCM steps up, and it was -46.3 mV at tt in the noise testben
 converter behaves as a conventional one.
 
 The phase lengths below are from the settling testbench at tt (``make curves``, commit
-68ed6ab), which runs the same frames at 250 kHz and with phases four times longer. Phases 1 and 2
+cba1c4c), which runs the same frames at 250 kHz and with phases four times longer. Phases 1 and 2
 are the medians that the testbench prints, and phase 3 is read as the time that valid is high.
 
 ===================  ===========  ============
@@ -155,7 +153,7 @@ Results
 -------
 
 Every figure in this section comes from the ``signoff run`` inside CI on a clean clone of
-commit b583375. In that run the amplifier, the CMFB and the RNSF network are simulated from their
+commit c2d0d8c. In that run the amplifier, the CMFB and the RNSF network are simulated from their
 drawn layouts as extracted by Magic (capacitance only), the clock generator and the bias tree
 from their schematics with estimated wire loads, and the wires between the drawn blocks carry
 the loads of the floorplan. We call this the extracted core below. signoff itself labels such a
@@ -173,7 +171,7 @@ conversion gain of the same corner, because ngspice has no periodic noise analys
      - slow
      - fast
      - Source
-   * - Conversion gain, fitted over -20 to +10 fF (mV/fF)
+   * - Conversion gain, fitted over -20 to +20 fF (mV/fF)
      - 25 to 35
      - 29.35
      - 25.60
@@ -263,22 +261,27 @@ conversion gain of the same corner, because ngspice has no periodic noise analys
      - 77.0 / 17.5
      - 62.1 / 17.7
      - extracted core
+   * - Frame model's gain against the transistors (%)
+     - at most 3
+     - 0.58
+     - 0.46
+     - 0.77
+     - model against the extracted core
 
-Every row above is met at every corner. Mismatch was simulated for the rejection only.
+Every row above is met at every corner, and signoff's verdict for the converter in that run is
+SIGNOFF PASS. Mismatch was simulated for the rejection only.
 
 Two figures of the typical corner come from the gain testbench run by ``make curves`` at commit
-68ed6ab on the extracted core. They are not sign-off rows.
+cba1c4c on the extracted core. They are not sign-off rows.
 
 ==============================================  ===============
 Figure at tt                                    Value
 ==============================================  ===============
-Offset, untrimmed, no mismatch                  +0.49 mV
-Largest deviation from the fitted line          0.0033 % of span
+Offset, untrimmed, no mismatch                  +0.48 mV
+Largest deviation from the fitted line          0.0032 % of span
 ==============================================  ===============
 
-The gain testbench's last frame (+20 fF) ends 0.9 ns after its transient stops, so its fit and
-the conversion gain row above cover the frames from -20 to +10 fF. The offset includes no
-mismatch, and no offset figure over mismatch has been run.
+The offset includes no mismatch, and no offset figure over mismatch has been run.
 
 Stretch goals
 -------------
@@ -295,7 +298,7 @@ Type-A rejection                  26 dB          met: 44.5 dB lowest at the thre
                                                  46.6 dB lowest at the crossings
 ================================  =============  ==============================================
 
-The corner figures are from the CI run of commit b583375 (extracted core), the crossing figures
+The corner figures are from the CI run of commit c2d0d8c (extracted core), the crossing figures
 from the crossings run of commit f6e89f8 (schematic), described below.
 
 Crossings of the ranges
@@ -373,32 +376,32 @@ Curves
 
 The three curves are drawn by ``make curves``, which runs the gain, settling and stability
 testbenches at tt on the extracted core and plots their waveform files. The figures here are from
-commit 68ed6ab.
+commit cba1c4c.
 
 .. image:: gain.png
    :alt: Differential output against dC with the fitted line and its residuals
 
 Differential output at the end of phase 3 against the change of each sensor capacitor, gain
-testbench at tt, commit 68ed6ab, extracted core. The fit gives 29.35 mV/fF and an offset of
-+0.49 mV, and no point lies more than 30 uV from the line. The fit keeps two frames at 0 fF,
-because the testbench's third frame is still at 0 fF.
+testbench at tt, commit cba1c4c, extracted core. The fit gives 29.35 mV/fF and an offset of
++0.48 mV, and no point lies more than 40 uV from the line.
 
 .. image:: settling.png
    :alt: Differential output over frames of alternating full-scale steps, and the distance from the final level over phase 3
 
-Alternating +32 and -32 fF frames at 250 kHz, settling testbench at tt, commit 68ed6ab,
+Alternating +32 and -32 fF frames at 250 kHz, settling testbench at tt, commit cba1c4c,
 extracted core. The top panel shows the differential output and the samples that the settling
 row keeps. The lower panel shows, for each kept frame, the distance of the output from its level
 10 ns before valid falls. In the last 2 ns, as valid falls and the samplers' switches open, the
 differential output moves by about 0.7 mV in this run and by about the same in the run with
-phases four times longer, so the curve stops 10 ns before the edge. The output comes within 0.1 % of its final level about
-0.95 us into phase 3 and lies 0.0047 % from the run with longer phases.
+phases four times longer, so the curve stops 10 ns before the edge. The output comes within
+0.1 % of its final level about 0.95 us into phase 3 and lies 0.0047 % from the run with longer
+phases.
 
 .. image:: loop_gain.png
    :alt: Magnitude and phase of the differential loop gain with the crossover and phase margin marked
 
 Differential loop gain T with the switches held in the third-phase state, stability testbench
-at tt, commit 68ed6ab, extracted core. The loop crosses over at 1.15 MHz with 88.0 degrees of
+at tt, commit cba1c4c, extracted core. The loop crosses over at 1.15 MHz with 88.0 degrees of
 phase margin, and the phase reaches -180 degrees near 96 MHz, 43.4 dB below unity. The loop gain
 at 1 kHz is 49.9 dB.
 
@@ -415,7 +418,7 @@ generator and the bias tree are not drawn.
 The RNSF network (left), the amplifier (centre) and the CMFB (right), as placed by the floorplan
 script at commit 7ec490a.
 
-Each drawn block passes its own configuration in the CI run of commit b583375: no error in the
+Each drawn block passes its own configuration in the CI run of commit c2d0d8c: no error in the
 kit's KLayout deck or in Magic's full rules, an LVS match in netgen, and one row on the
 extracted block alone.
 
@@ -473,7 +476,7 @@ record.
        later decimator has room to work. Phase 3 is then only about 1.95 us long, which sets the
        amplifier's sizing below.
    * - Capacitor device
-     - not given
+     - the reference design's capacitors, in its own process
      - the kit's sky130_fd_pr__cap_mim_m3_1 for every capacitor
      - Resistors and capacitors must be the kit's where it has them. The MIM's corners move a
        40 fF square by +16 and -15 %, and that spread sets most of the gain spread. CI is
@@ -570,8 +573,9 @@ testbench. The open-loop gain and the time constant are parameters that the mode
 reads from the extracted amplifier, closed with the feedback factor of the extracted network.
 
 The model's gain sits 0.5 to 0.8 % above the transistors'. Its rejection is limited by the
-phase-2 loop gain and comes out about 3 dB above the transistors', which also inject switch
-charge that RNSF does not see.
+phase-2 loop gain and comes out about 3 dB above the transistors'. The model leaves out the
+switches' charge injection and the amplifier's nonlinearity, and we have not split either gap
+between them.
 
 The long spectra below are 2^16 frames of the model at each corner with RNSF on and off (fixed
 seed), from ``make spectra``, which also runs the noise testbench for the estimate beside them.
@@ -605,5 +609,6 @@ Not verified
 * The clock generator and the bias tree are schematics with estimated wire loads. They are not
   drawn.
 * The crossings were run on the schematic, before the rnsf_en latch's hold capacitor.
-* The gain at +20 fF, which the gain testbench does not sample (see Results).
-* The real-number model, its agreement with the transistors and its spectra.
+* The frame model's settling is one exponential per phase, and its gain leaves out switch charge
+  injection and the amplifier's nonlinearity. Its RNSF-off floor leaves out the first stage's
+  own noise in the autozero.

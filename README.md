@@ -24,13 +24,15 @@ rnsf_en --+-> clock_generator -+-> cmfb ------------+ cmctl
 ## Results
 
 Every figure below comes from the `signoff run` inside `.ci/run` on a clean clone of commit
-b583375 (2026-12-20). The amplifier, the CMFB and the RNSF network are simulated from their drawn
+c2d0d8c (2026-12-21). The amplifier, the CMFB and the RNSF network are simulated from their drawn
 layouts as extracted by Magic (capacitance only), the clock generator and the bias tree from
 their schematics with estimated wire loads, and the wires between the drawn blocks carry the
 loads of the floorplan (`make floorplan`). signoff labels such a mixed run as schematic. The
 noise floor is an estimate from `.noise` in the held phase states, the kT/C of the sampled nodes
 and the measured rejection, with every charge referred through the conversion gain measured at
-the same corner, because ngspice has no periodic noise analysis.
+the same corner, because ngspice has no periodic noise analysis. The model row compares the
+frame model's gain with a gain run on transistors, each at the same corner. The model takes its
+parameters from block runs of the extracted RNSF network and amplifier in the same testbench.
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
@@ -49,11 +51,14 @@ the same corner, because ngspice has no periodic noise analysis.
 | Open-loop gain lost with the gates 160 mV low (dB) | at most 3 (project's own row) | 0.51 | 0.37 | 1.21 |
 | First-stage common-mode loop, phase / gain margin (deg, dB) | at least 45 / 10 (own rows) | 89.6 / 23.1 | 88.9 / 24.0 | 89.9 / 23.2 |
 | vbcm servo, phase / gain margin (deg, dB) | at least 45 / 10 (own rows) | 70.2 / 18.1 | 77.0 / 17.5 | 62.1 / 17.7 |
+| Frame model's gain against the transistors (%) | at most 3 | 0.58 | 0.46 | 0.77 |
 
 The corners are tt at 1.8 V and 27 C, slow (ss, 1.71 V, -20 C, resistors and capacitors high)
 and fast (ff, 1.89 V, 85 C, resistors and capacitors low). The noise stretch goal of 0.15 aF/rtHz
-is missed. The real-number model and its agreement with the transistors, the model's planted
-fault and the datasheet are listed in `signoff/pending`.
+is missed. signoff's verdict for the converter is SIGNOFF PASS in this run. The model's long
+spectra with RNSF on and off (`make spectra`) and its other figures are in the datasheet,
+`doc/datasheet.rst`, which also holds the curves and the departures from the specification's
+starting values.
 
 The three drawn blocks pass their own configurations in the same run: no error in the kit's
 KLayout deck or in Magic's full rules, an LVS match in netgen, and one row each on the extracted
@@ -66,6 +71,16 @@ block alone.
 | rnsf_network | 188.0 x 76.0 | CI seen by the outputs, over the schematic's CI | 0.991 to 1.011 | 1.008 | 1.007 | 1.009 |
 
 ![The RNSF network, the amplifier and the CMFB as placed in the floorplan](doc/layout.png)
+
+The same run checks four planted faults, each a patch that signoff applies to a copy of the
+project. Every one was caught at all three corners.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| `nbs_mode_polarity` | CNC's summing switch gated by the mode line of the wrong polarity | rejection, -1.1 to -1.9 dB |
+| `cnc_half_width` | CNC sized at half the width of CNI, in the schematic and the drawing | rejection, 6.1 to 6.5 dB |
+| `cmc_overlap` | the CMFB's connect phase buffered from p13, so it overlaps its precharge in phase 3 | gain, 8.0 to 18.8 mV/fF |
+| `unit_full_strap` | the capacitor array's unit with the generator's full top-plate strap | the RNSF network's extracted CI ratio, 1.048 to 1.066 |
 
 A once-only run at nine crossings of the supply, temperature and process ranges, on the
 schematics, is recorded with its misses and mends in `doc/crossings.rst`.
@@ -114,8 +129,8 @@ One 4 us frame of the whole converter at tt, with the three blocks extracted, ta
 of CPU in ngspice with the testbenches' 10 ns maximum step (75.7 s for the 6.5-frame convert run
 of commit b583375). With every block as a schematic it took about 6 s (38.7 s for the same run at
 commit 2f55b30). CI (`.ci/run` on a clean clone, pytest, the layout, the three block
-configurations and the whole `signoff run` with its planted faults) took 20 min 25 s of wall time
-and 125 min of CPU on 8 cores for commit b583375.
+configurations and the whole `signoff run` with its planted faults) took 23 min 13 s of wall time
+and 143 min of CPU on 8 cores for commit c2d0d8c.
 
 ## Repository
 
