@@ -860,8 +860,9 @@ CNC drawn at half the width of CNI
    CI on the same extracted networks. It reads CNI with its bottom plate on its own output, and
    CNC with plate a on the other output and plate b on the summing node, each as summing-node
    charge per volt of differential output at 10 kHz. CNI does not change with the fault. The
-   patched layout passed ``signoff run signoff/rnsf_network.toml --only drc,lvs``. The sign-off
-   faults check itself was not run on this entry.
+   patched layout passed ``signoff run signoff/rnsf_network.toml --only drc,lvs``. In the CI run
+   of commit c2d0d8c signoff's faults check applied the patch, redrew the layout and found
+   rejection at 6.1 to 6.5 dB over the three corners.
 
 The CMFB connect phase overlapping its precharge
    The second fault in the clock generator buffers cmc from p13 instead of p1e. Both lines are
@@ -871,7 +872,8 @@ The CMFB connect phase overlapping its precharge
    it at every corner. The figures are from the gain testbench
    (``signoff sim signoff/springmass.toml gain --corner CORNER --samples 0``) on commit 1e6cff4,
    unpatched and with the patch applied, with the amplifier, CMFB and RNSF network extracted and
-   the clock generator and bias tree as schematics. The limit is 25 to 35 mV/fF.
+   the clock generator and bias tree as schematics. The limit is 25 to 35 mV/fF. In the CI run
+   of commit c2d0d8c signoff's faults check found 8.0 to 18.8 mV/fF over the three corners.
 
    ===================  ======  ======  ======
    Gain (mV/fF)         tt      slow    fast
