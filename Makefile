@@ -3,11 +3,12 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 PYTHON_EXE ?= python3
+BLOCKS := amplifier cmfb rnsf_network
 
 .PHONY: typical test unit signoff layout floorplan crossings spectra curves deps clean
 
-# whole converter at the typical corner, figures printed
-typical: deps
+# whole converter at the typical corner, figures printed; it simulates the drawn blocks
+typical: deps layout
 	signoff sim signoff/springmass.toml convert --corner tt
 
 # measurement tests and sign-off of every configuration
@@ -22,11 +23,11 @@ signoff: deps layout
 		signoff run $$config || status=1; \
 	done; exit $$status
 
-# drawn blocks into build/gds, with the klayout module of $(PYTHON_EXE)
+# drawn blocks into build/gds, one script each, with the klayout module of $(PYTHON_EXE)
 layout:
 	@command -v magic >/dev/null || { echo "missing tool: magic" >&2; exit 1; }
 	@$(PYTHON_EXE) -c "import klayout.db" 2>/dev/null || $(PYTHON_EXE) -m pip install --quiet klayout
-	$(PYTHON_EXE) layout/draw_core.py
+	@for block in $(BLOCKS); do $(PYTHON_EXE) layout/$$block.py || exit 1; done
 
 # drawn blocks placed as in the core: wires between them and doc/layout.png
 floorplan: layout
