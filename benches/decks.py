@@ -19,13 +19,13 @@ def environment(name):
 
 
 def preamble(top=True):
-    """signoff's header and cell netlist, and with top the converter and the bench fixture."""
+    """signoff's header and cell netlist, which holds the converter, and with top the bench fixture."""
     lines = [Path(environment("SIGNOFF_HEADER")).read_text(), Path(environment("SIGNOFF_NETLIST")).read_text()]
     if top:
         cells = Path(environment("PDK_ROOT")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
         if not cells.is_file():
             raise MeasureError(f"kit standard cells not found at {cells}")
-        lines += [f".include {cells}", f".include {ROOT}/cells/springmass.spice", f".include {ROOT}/benches/fixture.spice"]
+        lines += [f".include {cells}", f".include {ROOT}/benches/fixture.spice"]
     return "\n".join(lines)
 
 

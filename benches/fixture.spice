@@ -55,6 +55,20 @@ xsp outp valid vddb vss sampler
 xsn outn valid vddb vss sampler
 .ends testbench
 
+* analog core of the converter with the gate and cmctl nets split into an amplifier side and a
+* network side, so that the loop testbenches can break the loops there
+* It wires the blocks as the macro does, without the wiring between them.
+.subckt springmass_core inp inn rotor vref vrstp vrstn ibias outp outn gatep gaten gatepn gatenn
++ cmctl cmctln pbias az_e az rst p1e p1e_b p12 p12_b p2 p2_b p13 p13_b p3 p3_b n2 n2_b n13 n13_b
++ nbr nbs cmc cmc_b cmp cmp_b vdd vss
+xbias ibias pbias vcmo vdd vss bias_tree
+xamp gatep gaten firstp firstn outp outn cmctl vbcm pbias vdd vss amplifier
+xcmfb outp outn cmctln vcmo vbcm cmc cmc_b cmp cmp_b vdd vss cmfb
+xnet inp inn gatepn gatenn firstp firstn outp outn rotor vref vrstp vrstn vcmo
++ az_e az rst p1e p1e_b p12 p12_b p2 p2_b p13 p13_b p3 p3_b n2 n2_b n13 n13_b nbr nbs
++ vdd vss rnsf_network
+.ends springmass_core
+
 * analog core with its phase lines held by bench sources, loops open at gates and cmctl
 .subckt heldbench gatep gaten gatepn gatenn cmctl cmctln inp inn outp outn
 + az_e az rst p1e p1e_b p12 p12_b p2 p2_b p13 p13_b p3 p3_b n2 n2_b n13 n13_b nbr nbs
