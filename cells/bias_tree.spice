@@ -19,10 +19,24 @@ xpd1 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58
 xpd2 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * vcmo divider
-* about 150 kohm, 6 uA through the pair
-xrtop vdd vcmo vss sky130_fd_pr__res_high_po w=0.35 l=160
-* equal to the top, so vcmo tracks vdd/2
-xrbot vcmo vss vss sky130_fd_pr__res_high_po w=0.35 l=160
+* Each leg is eight 20 um segments in series, 160 um in all as before, so that the two legs can be
+* drawn interleaved. The 0.35 um device is named as Magic extracts it.
+xrtop1 vdd top1 vss sky130_fd_pr__res_high_po_0p35 l=20 ; about 23 kohm, 180 kohm a leg and 5 uA through the pair
+xrtop2 top1 top2 vss sky130_fd_pr__res_high_po_0p35 l=20 ; segment of the top leg
+xrtop3 top2 top3 vss sky130_fd_pr__res_high_po_0p35 l=20 ; segment of the top leg
+xrtop4 top3 top4 vss sky130_fd_pr__res_high_po_0p35 l=20 ; segment of the top leg
+xrtop5 top4 top5 vss sky130_fd_pr__res_high_po_0p35 l=20 ; segment of the top leg
+xrtop6 top5 top6 vss sky130_fd_pr__res_high_po_0p35 l=20 ; segment of the top leg
+xrtop7 top6 top7 vss sky130_fd_pr__res_high_po_0p35 l=20 ; segment of the top leg
+xrtop8 top7 vcmo vss sky130_fd_pr__res_high_po_0p35 l=20 ; segment of the top leg
+xrbot1 vcmo bottom1 vss sky130_fd_pr__res_high_po_0p35 l=20 ; equal to the top, so vcmo tracks vdd/2
+xrbot2 bottom1 bottom2 vss sky130_fd_pr__res_high_po_0p35 l=20 ; segment of the bottom leg
+xrbot3 bottom2 bottom3 vss sky130_fd_pr__res_high_po_0p35 l=20 ; segment of the bottom leg
+xrbot4 bottom3 bottom4 vss sky130_fd_pr__res_high_po_0p35 l=20 ; segment of the bottom leg
+xrbot5 bottom4 bottom5 vss sky130_fd_pr__res_high_po_0p35 l=20 ; segment of the bottom leg
+xrbot6 bottom5 bottom6 vss sky130_fd_pr__res_high_po_0p35 l=20 ; segment of the bottom leg
+xrbot7 bottom6 bottom7 vss sky130_fd_pr__res_high_po_0p35 l=20 ; segment of the bottom leg
+xrbot8 bottom7 vss vss sky130_fd_pr__res_high_po_0p35 l=20 ; segment of the bottom leg
 
 * vcmo decoupling
 * 1 pF units, 5 pF holds vcmo through bottom-plate kicks
