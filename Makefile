@@ -5,7 +5,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 BLOCKS := amplifier cmfb rnsf_network bias_tree
 
-.PHONY: typical test unit signoff layout floorplan crossings spectra curves deps clean
+.PHONY: typical test unit signoff layout picture crossings spectra curves deps clean
 
 # whole converter at the typical corner, figures printed; it simulates the drawn blocks
 typical: deps layout
@@ -23,15 +23,16 @@ signoff: deps layout
 		signoff run $$config || status=1; \
 	done; exit $$status
 
-# drawn blocks into build/gds, one script each, with the klayout module of $(PYTHON_EXE)
+# drawn blocks and the macro into build/gds, one script each, with the klayout module of $(PYTHON_EXE)
 layout:
 	@command -v magic >/dev/null || { echo "missing tool: magic" >&2; exit 1; }
 	@$(PYTHON_EXE) -c "import klayout.db" 2>/dev/null || $(PYTHON_EXE) -m pip install --quiet klayout
 	@for block in $(BLOCKS); do $(PYTHON_EXE) layout/$$block.py || exit 1; done
+	$(PYTHON_EXE) layout/springmass.py
 
-# drawn blocks placed as in the core: wires between them and doc/layout.png
-floorplan: layout
-	$(PYTHON_EXE) layout/floorplan.py
+# doc/layout.png from the drawn macro
+picture: layout
+	$(PYTHON_EXE) layout/picture.py
 
 # once-only sweep at the crossings of the supply, temperature and process ranges, outside CI
 crossings: deps
