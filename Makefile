@@ -35,7 +35,7 @@ picture: layout
 	$(PYTHON_EXE) layout/picture.py
 
 # once-only sweep at the crossings of the supply, temperature and process ranges, outside CI
-crossings: deps
+crossings: deps layout
 	signoff run sweeps/crossings.toml -j 4
 
 # long spectra of the frame model with RNSF on and off at tt, slow and fast, outside CI
