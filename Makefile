@@ -3,7 +3,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 PYTHON_EXE ?= python3
-BLOCKS := amplifier cmfb rnsf_network
+BLOCKS := amplifier cmfb rnsf_network clock_generator
 
 .PHONY: typical test unit signoff layout floorplan crossings spectra curves deps clean
 

@@ -99,7 +99,11 @@ xto_held source clock_b held vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218
 xto_ramp source clock ramp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum for low injection
 
 * held level, charged over the low half
-xc_held held vss sky130_fd_pr__cap_mim_m3_1 w=32.6 l=32.6 ; near 0.15 V after a 2 us low half
+* The kit's MIM stops at 30 um, so the 32.6 um square is four 16.3 um units of the same area.
+xc_held_1 held vss sky130_fd_pr__cap_mim_m3_1 w=16.3 l=16.3 ; near 0.15 V after a 2 us low half
+xc_held_2 held vss sky130_fd_pr__cap_mim_m3_1 w=16.3 l=16.3 ; unit of xc_held_1
+xc_held_3 held vss sky130_fd_pr__cap_mim_m3_1 w=16.3 l=16.3 ; unit of xc_held_1
+xc_held_4 held vss sky130_fd_pr__cap_mim_m3_1 w=16.3 l=16.3 ; unit of xc_held_1
 xheld_reset held done_30 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; empties 2.1 pF within phase 2
 
 * A frame with no crossing leaves the held level up, and a long low clock can pump it out of

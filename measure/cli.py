@@ -5,6 +5,7 @@ import os
 import sys
 from pathlib import Path
 
+from .clock import measure_clock
 from .convert import measure_convert
 from .errors import MeasureError
 from .gain import measure_gain
@@ -37,6 +38,7 @@ def _parser():
     skip_and_vdd(bench("gain", file="gain.txt"))
     skip_and_vdd(bench("convert", file="convert.txt"))
     skip_and_vdd(bench("settling", fast="settling_fast.txt", slow="settling_slow.txt"))
+    skip_and_vdd(bench("clock", file="clock_block.txt"))
 
     rejection = bench("rejection", off="rejection_off.txt", on="rejection_on.txt")
     skip_and_vdd(rejection)
@@ -61,6 +63,8 @@ def _run(args, folder):
 
     if args.bench == "gain":
         return measure_gain(path(args.file), args.skip, args.vdd)
+    if args.bench == "clock":
+        return measure_clock(path(args.file), args.skip, args.vdd)
     if args.bench == "convert":
         return measure_convert(path(args.file), args.skip, args.vdd)
     if args.bench == "settling":
