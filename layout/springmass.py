@@ -32,6 +32,8 @@ CMFB_VIA_X = 372.0
 
 # lines from the clock generator down the right side, ordered so that no stub crosses a vertical
 RIGHT_VERTICALS = {"vcmo": 442.0, "cmc_b": 443.0, "cmp_b": 444.0, "cmp": 445.0, "cmc": 446.0}
+FANOUT = ("cmc_b", "cmc", "cmp", "cmp_b", "valid")
+FANOUT_PITCH, FANOUT_RISE = 0.8, 2.0
 
 # outputs along the bottom, vcmo below them back to the RNSF network
 OUTPUT_ROWS = {"outp": -84.0, "outn": -85.0}
@@ -176,20 +178,27 @@ def draw_phase_lines(drawing, top, pins):
                          f"{clock_metal}, the RNSF network takes it at {box.cx:.2f} on met3")
             drawing.rect(top, "met3", Box(box.cx - 0.15, box.y1, box.cx + 0.15, source.y2))
 
-    for net, x in RIGHT_VERTICALS.items():
-        if net == "vcmo":
+    # The clock generator's right-edge pins sit at a 0.42 um pitch. They fan out on met2 as a
+    # staircase, the top pin turning up first, to rows 1 um apart above the block's pins.
+    right = sorted(((net,) + pin(pins, "clock_generator", net, "right") for net in FANOUT),
+                   key=lambda item: item[2].cy)
+    count = len(right)
+    for index, (net, metal, source) in enumerate(right):
+        if metal != "met2":
+            sys.exit(f"springmass: the clock generator's {net} pin is on {metal}, met2 expected")
+        width = source.y2 - source.y1
+        x = source.x2 + 1.0 + FANOUT_PITCH * (count - 1 - index)
+        row = right[-1][2].cy + FANOUT_RISE + index
+        drawing.wire(top, "met2", [(source.x1, source.cy), (x, source.cy), (x, row)], width)
+        if net == "valid":
+            drawing.rect(top, "met2", Box(x, row - 0.15, RIGHT, row + 0.15))
+            drawing.pin(top, "met2", Box(RIGHT - 0.5, row - 0.15, RIGHT, row + 0.15), "valid")
             continue
-        metal, source = pin(pins, "clock_generator", net, "right")
+        column = RIGHT_VERTICALS[net]
         _, end = pin(pins, "cmfb", net, "right")
-        drawing.wire(top, "met2", [(source.x1, source.cy), (x, source.cy)], 0.3)
-        stack(drawing, top, source.cx, source.cy, "met2", metal)
-        drawing.via(top, x, source.cy, "met2", "met3")
-        drawing.wire(top, "met3", [(x, source.cy), (x, end.cy), (end.x1, end.cy)], 0.3)
-
-    metal, source = pin(pins, "clock_generator", "valid", "right")
-    stack(drawing, top, source.cx, source.cy, "met2", metal)
-    drawing.rect(top, "met2", Box(source.x1, source.cy - 0.15, RIGHT, source.cy + 0.15))
-    drawing.pin(top, "met2", Box(RIGHT - 0.5, source.cy - 0.15, RIGHT, source.cy + 0.15), "valid")
+        drawing.wire(top, "met2", [(x, row), (column, row)], 0.3)
+        drawing.via(top, column, row, "met2", "met3")
+        drawing.wire(top, "met3", [(column, row), (column, end.cy), (end.x1, end.cy)], 0.3)
 
 
 def draw_bias_lines(drawing, top, pins, ceiling):
@@ -212,7 +221,7 @@ def draw_bias_lines(drawing, top, pins, ceiling):
     # vcmo along the amplifier's top, down the right side, back along the bottom
     _, source = pin(pins, "bias_tree", "vcmo")
     _, cmfb = pin(pins, "cmfb", "vcmo", "right")
-    _, network = pin(pins, "rnsf_network", "vcmo", "bottom")
+    network_metal, network = pin(pins, "rnsf_network", "vcmo", "bottom")
     x = RIGHT_VERTICALS["vcmo"]
     drawing.wire(top, "met3", [(source.cx, source.y2), (source.cx, VCMO_TOP_ROW)], 0.3)
     drawing.via(top, source.cx, VCMO_TOP_ROW, "met2", "met3")
@@ -222,9 +231,9 @@ def draw_bias_lines(drawing, top, pins, ceiling):
     drawing.via(top, x, cmfb.cy, "met3", "met4")
     drawing.wire(top, "met4", [(x, cmfb.cy), (x, VCMO_ROW)], 0.3)
     drawing.via(top, x, VCMO_ROW, "met2", "met4")
-    drawing.wire(top, "met2", [(x, VCMO_ROW), (network.cx, VCMO_ROW)], 0.3)
-    drawing.via(top, network.cx, VCMO_ROW, "met2", "met3")
-    drawing.wire(top, "met3", [(network.cx, VCMO_ROW), (network.cx, network.y1)], 0.3)
+    drawing.wire(top, "met2", [(x, VCMO_ROW), (network.cx, VCMO_ROW), (network.cx, network.cy)], 0.3)
+    if network_metal != "met2":
+        sys.exit(f"springmass: the RNSF network's vcmo pin is on {network_metal}, met2 expected")
 
 
 def ring_sides(outer, inset, top_edge):
