@@ -20,8 +20,9 @@ xbench clk rnsf_en dcf verr outp outn valid vdd vddb vss testbench
 * capacitors hold their settled charge and the warm-up is short (startup covers power-up)
 * The timer's held level and ramp start empty, as after power-up. From the operating point
 * the held level sits near the top of its range and the timer can lock one frame late.
+* The macro is extracted flat, so these two nodes go by their flat names.
 .ic v(xbench.xdut.cmctl)={0.461 + 1.97*(vdd - 1.71)} v(outp)={vdd/2} v(outn)={vdd/2}
-+ v(xbench.xdut.xclock.held)=0 v(xbench.xdut.xclock.ramp)=0
++ v(xbench.xdut.xclock_held)=0 v(xbench.xdut.xclock_ramp)=0
 
 .save v(valid) v(outp) v(outn) v(dcf) i(vdd)
 .tran 10n {6.5*period}
