@@ -246,6 +246,10 @@ let dc_az_outcm = (v(houtp) + v(houtn))/2
 let dc_az_outdm = v(houtp) - v(houtn)
 let dc_az_gatecm = (v(hgp) + v(hgn))/2
 print dc_az_outcm dc_az_outdm dc_az_gatecm
+alter vsensemirrordrain dc = v(xheld.xcore.xamp.loadgate)
+alter vsensemirrorgate dc = v(xheld.xcore.xamp.sense)
+alter vsensemirrorsource dc = v(vdd)
+alter vsensemirrorbody dc = v(vdd)
 alter @vzp[acmag] = 0.5
 alter @vzn[acmag] = 0.5
 alter @vzn[acphase] = 180
@@ -267,5 +271,14 @@ let y = -tt
 wrdata stab_az.txt x y
 alter @izp[acmag] = 0
 alter @izn[acmag] = 0
+
+* phase 1a held: first-stage common-mode loop, opened at the sense mirror
+alter @ifirstcm[acmag] = 1
+ac dec 20 0.1 1g
+let g = real(-i(vsensemirrordrain))
+let y = v(xheld.xcore.xamp.sense)
+let x = y + 1/g[0]
+wrdata stab_firstcm_az.txt x y
+alter @ifirstcm[acmag] = 0
 .endc
 .end

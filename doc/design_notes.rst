@@ -346,6 +346,21 @@ crossing at 16 to 19 MHz, and agrees with the 12 to 19 dB of the block runs. The
 shows 22.6 to 23.7 dB, more than the 18 dB of the block runs, and we have not traced the
 difference. The two sweeps add about 10 s of CPU to each stability run.
 
+The first-stage loop is also opened in the phase-1a state, where the first stage is autozeroed
+onto the gates, with the sense-mirror copy biased again at that state's levels. It has less
+margin there than in the third phase, lowest at the fast corner, and two more own rows hold it to
+the same 45 degrees and 10 dB. The figures below are from ``signoff sim signoff/springmass.toml
+stability --corner CORNER`` on the extracted core, at the commit that added those rows.
+
+===================================================  ======  ======  ======
+Figure, phase-1a state                               tt      slow    fast
+===================================================  ======  ======  ======
+First-stage common-mode loop, phase margin (deg)     69.1    73.4    65.9
+First-stage common-mode loop, gain margin (dB)       33.1    30.0    33.1
+First-stage common-mode loop, crossover (MHz)        2.15    2.75    1.98
+First-stage common-mode loop, gain at 0.1 Hz (dB)    23.0    23.0    21.8
+===================================================  ======  ======  ======
+
 CMFB layout
 -----------
 

@@ -161,3 +161,26 @@ The review read the five cells, the testbenches, the noise testbench and a conve
      - minor
      - Each such gate carries its reason.
      - reading of the clock generator cell
+
+Review of the signed-off design
+-------------------------------
+
+The review read the five cells, the testbenches, the noise and model commands, the layout and
+floorplan scripts and the sign-off files, and ran the gain testbench at tt with added coupling and
+the stability testbench in the phase-1a state.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The first-stage common-mode loop was held to 45 degrees in the third-phase state only. In
+       the phase-1a state it had 68.3 degrees at tt and 64.9 at fast, and no row covered it.
+     - minor
+     - The stability testbench also opens the loop in the phase-1a state, and own rows hold it
+       to 45 degrees and 10 dB there.
+     - stability testbench at every corner, 65.9 to 73.4 degrees and 30.0 to 33.1 dB on the
+       extracted core (runs of the commit that added the rows)

@@ -32,13 +32,16 @@ def test_copies_match_the_amplifier():
               if name.endswith("copy")}
     assert set(copies) == set(OPENED_AT.values())
 
-    for name, copy in copies.items():
-        device = cell[name]
+    for source, name in OPENED_AT.items():
+        copy, device = copies[name], cell[name]
         assert (copy["model"], copy["parameters"]) == (device["model"], device["parameters"]), name
 
+        # the copy is biased again in every held state that opens its loop
+        opened = len(re.findall(rf"^alter @{source}\[acmag\] = 1$", deck, re.MULTILINE))
+        assert opened >= 1, source
         for terminal, node in zip(TERMINALS, device["nodes"]):
             bias = re.findall(rf"^alter v{name[1:]}{terminal} dc = v\((\S+)\)$", deck, re.MULTILINE)
-            assert bias == [held(node)], f"{name} {terminal}"
+            assert bias == [held(node)] * opened, f"{name} {terminal}"
 
 
 def test_test_currents_run_across_the_copied_transistors():
