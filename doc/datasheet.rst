@@ -269,7 +269,8 @@ conversion gain of the same corner, because ngspice has no periodic noise analys
      - model against the extracted core
 
 Every row above is met at every corner, and signoff's verdict for the converter in that run is
-SIGNOFF PASS. Mismatch was simulated for the rejection only.
+SIGNOFF PASS. Mismatch was simulated for the rejection only. The start-up row has since been run
+over the same mismatch samples and misses in two of them (see Not verified).
 
 Two figures of the typical corner come from the gain testbench run by ``make curves`` at commit
 cba1c4c on the extracted core. They are not sign-off rows.
@@ -604,8 +605,9 @@ Not verified
 ------------
 
 * The noise floor is an estimate, not a periodic noise analysis.
-* Mismatch was run for the rejection only, with eight fixed-seed samples at tt. Offset and gain
-  over mismatch have not been run.
+* Mismatch was run for the rejection and the start-up, with eight fixed-seed samples at tt. The
+  start-up misses its 10 mV limit in two of them, at 10.3 and 15.3 mV (design notes, section
+  Converter and testbenches). Offset and gain over mismatch have not been run.
 * The clock generator and the bias tree are schematics with estimated wire loads. They are not
   drawn.
 * The crossings were run on the schematic, before the rnsf_en latch's hold capacitor.

@@ -109,6 +109,33 @@ Startup row missed at 53 mV
    precharge does not kick the replica servo. The row then passed at every corner, at 4.3 to
    5.6 mV in the CI run of commit 2f55b30.
 
+Startup over mismatch missed at 15.3 mV
+   The nominal start-up figure is almost all static offset (-5.4 to -5.7 mV over clocks 10 to
+   20 at tt), so an own row holds the same figure to the same 10 mV over the rejection row's
+   eight fixed-seed mismatch samples. Its first run missed in two samples, and the row stands in
+   the pending list until the offset is traced. Four samples also wander by about 4 mV from frame
+   to frame, where the nominal run holds within 0.3 mV. The figures are from ``signoff sim
+   signoff/springmass.toml startup --corner tt --samples 8`` at the commit that added the row, on
+   the extracted core with the clock generator and bias tree as schematics.
+
+   ==========  ===============  ===============  ================  ================
+   Run         worst (mV)       clock 20 (mV)    mean (mV)         spread (mV)
+   ==========  ===============  ===============  ================  ================
+   nominal     5.7              -5.6             -5.6              0.3
+   sample 1    4.2              0.2              -2.0              4.4
+   sample 2    1.9              1.9              1.9               0.1
+   sample 3    10.3             -8.6             -8.4              3.6
+   sample 4    15.3             -12.2            -13.0             3.9
+   sample 5    5.3              -5.3             -5.2              0.2
+   sample 6    2.7              -1.6             -1.1              4.0
+   sample 7    4.8              4.6              4.5               1.2
+   sample 8    1.2              -1.0             -1.1              0.2
+   ==========  ===============  ===============  ================  ================
+
+   Worst, mean and spread are over clocks 10 to 20, worst being the row's figure. Each sample
+   took about 3.4 min of CPU (30.4 min for the nominal run and the eight samples), so the row adds
+   about 27 min of CPU to a CI run. With three runs at a time the nine took 10 min 50 s.
+
 Rejection read 12.9 dB with 49 dB available
    The measure kept a frame in which the ramp timer and the mode latch were still starting up, so
    the RNSF-on run still showed the RNSF-off shift there. The rejection testbench skips three frames

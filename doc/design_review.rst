@@ -184,3 +184,11 @@ the stability testbench in the phase-1a state.
        to 45 degrees and 10 dB there.
      - stability testbench at every corner, 65.9 to 73.4 degrees and 30.0 to 33.1 dB on the
        extracted core (runs of the commit that added the rows)
+   * - The start-up row's room was mostly a static common-mode offset, and no mismatch run
+       covered it.
+     - minor
+     - An own row holds the same figure to the same 10 mV over the rejection row's eight
+       fixed-seed mismatch samples at tt. Two samples miss it (10.3 and 15.3 mV), so the row
+       stands in the pending list and the converter is open until the offset is traced.
+     - startup_mismatch row (run of the commit that added it, extracted core, eight samples
+       from 1.2 to 15.3 mV)
