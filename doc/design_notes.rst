@@ -572,8 +572,8 @@ Magic coupled CI's two plates by 1.97 fF
    corner. A single unit extracted alone gave 1.89 fF with the generator's full strap, 0.68 fF
    with its narrowest strap (contact coverage 1 %) and 0.16 fF with the strap cut to one
    minimum-area pad at the edge where the wire leaves. Every array unit is now drawn that way, and
-   CNC's units are mirrored so that their pads face the centre channel. CCM uses the narrowest
-   strap. COSA keeps the full strap because its extra coupling lies in parallel with 4 pF.
+   CNC's units are mirrored so that their pads face the centre channel. Since then every MIM of
+   every block gets such a pad (see MIM top plates below).
 
 Summing nodes shorted to vss and vref in the first extraction
    A via onto a vertical rail had a landing pad 0.64 um tall, which reached the body-tap rung 0.2
@@ -694,9 +694,9 @@ Most of the gate-to-first-stage coupling lies inside the pair, between the gate 
 drain columns. Of the output capacitance, 37.6 fF per side is to the Miller bottom plate. That
 matches the met4-to-met3 plate capacitance of Magic's extraction rules (84 aF/um2) over the 403 um2
 top plate, counted beside the capacitor device, whose model already holds its area and perimeter
-terms. The extracted Miller capacitance is therefore 4.4 % above the schematic's, and every MIM
-drawn with the generator's full strap gains about the same share (the RNSF network trims it on
-CI, CNI and CNC). The converter's testbenches run with the extracted amplifier in sign-off.
+terms. The extracted Miller capacitance was therefore 4.4 % above the schematic's, until the
+strap was cut to a pad on every MIM (see MIM top plates below). The converter's testbenches run
+with the extracted amplifier in sign-off.
 
 Gate buses coupled 0.15 fF to outp on side p only
    The gate buses first ran between the output sources and the vdd bar, 1.5 um above the drain
@@ -735,6 +735,80 @@ Vertices off the 5 nm grid
 Taps 0.25 um apart
    The right dummy of the input pair and the servo pair came too close. The servo devices moved
    right.
+
+MIM top plates
+--------------
+
+Every MIM in the drawn blocks reaches its top plate through one minimum-area met4 pad with two
+cuts, inside the plate's upper or lower edge and under the wire that leaves it. The shared
+drawing helpers cut the generator's strap down to that pad for every block, so a new block gets
+it too. Before, only CI, CNI and CNC had the pad, and CCM had the generator's narrowest strap.
+
+The generator's strap covers the whole plate, and Magic counts it against the met3 bottom plate.
+To see whether that capacitance is real, we drew one lone unit of each size with the generator
+at full coverage, extracted it with ``signoff extract`` on a scratch configuration at commit
+827930a, and compared it with the kit model of the same w and l in ngspice (tt library, 27 C, AC
+at 1 MHz with the bottom plate on a 0 V source). The extracted netlist holds the same kit device
+plus a capacitor between the plates.
+
+===============  ==========  ==============  ==========  ==========
+Unit             Model (fF)  Extracted (fF)  Extra (fF)  Extra (%)
+===============  ==========  ==============  ==========  ==========
+4.18 x 4.18 um   37.69       39.57           1.89        5.0
+22.21 x 22.21    1001.2      1045.1          43.9        4.4
+===============  ==========  ==============  ==========  ==========
+
+The extra is Magic's met4-to-met3 overlap rule (84.03 aF/um2, with its edge terms) applied to the
+strap. On the large unit the 476 um2 of strap give 40.0 fF from the area term alone. Magic keeps
+capm on a plane of its own, outside the planes between metal3 and metal4, so the rule does not
+see it. In the process capm lies between the met3 bottom plate and the met4 strap, joined to the
+strap through the cuts, so over the whole MIM area the strap's field ends on capm at its own
+potential and none of it reaches met3. The capacitance between the plates is capm over met3,
+which the model already holds with its area and edge terms. The extra is therefore an artefact
+of the extraction, and counting it made every MIM 4.4 to 5 % too large.
+
+With the pads, ``signoff extract`` on each block at the commit that made the change removed
+these capacitances between each MIM's plates. The kit devices are unchanged.
+
+===============================  =====  ===========  ==========
+Capacitor (nets)                 Per    Before (fF)  After (fF)
+===============================  =====  ===========  ==========
+Miller (nullp to outp)           side   37.6         0.5
+Servo (replica to servonull)     block  44.0         0.4
+CMFB sense (cmctl to outp)       side   12.4         3.4
+CMFB refresh (rbp to rop)        side   28.4         2.0
+CMFB hold (vbcm to vss)          block  99.5         7.7
+COSA, four units (gatep to inp)  side   179.7        4.6
+CCM (ccmd to inp)                side   3.2          1.5
+===============================  =====  ===========  ==========
+
+What is left is wiring. The block configurations still end with SIGNOFF PASS, and the planted
+full-strap unit is still caught by the RNSF network's row. The converter's testbenches at the
+same commit, on the extracted core, moved by little. The earlier figures are the CI run of commit
+c2d0d8c for the block rows and the gain, and the stability runs of commit 75bc953 for the loops.
+
+==========================================  =====================  =====================
+Figure (tt / slow / fast)                   Before                 After
+==========================================  =====================  =====================
+Amplifier open-loop gain (dB)               93.0 / 94.0 / 91.3     93.0 / 94.0 / 91.3
+CMFB refresh fraction                       0.730 / 0.732 / 0.727  0.729 / 0.731 / 0.726
+RNSF network CI ratio                       1.008 / 1.007 / 1.009  1.008 / 1.007 / 1.009
+RNSF network CI ratio, full-strap fault     1.048 to 1.066         1.048 to 1.066
+Conversion gain (mV/fF)                     29.35 / 25.60 / 33.90  29.33 / 25.58 / 33.87
+Differential loop, phase margin (deg)       88.0 / 88.5 / 87.6     87.8 / 88.3 / 87.5
+Common-mode loop, phase margin (deg)        88.9 / 89.4 / 89.4     89.1 / 89.5 / 89.7
+Offset-sampling loop, phase margin (deg)    89.4 / 77.5 / 92.9     88.4 / 76.5 / 92.0
+Noise-integration loop, phase margin (deg)  90.1 / 90.7 / 89.3     90.0 / 90.6 / 89.2
+First-stage CM loop, phase 3, PM (deg)      89.6 / 88.9 / 89.9     89.4 / 88.6 / 89.7
+First-stage CM loop, phase 1a, PM (deg)     69.1 / 73.4 / 65.9     68.4 / 73.0 / 65.2
+First-stage CM loop, phase 1a, GM (dB)      33.1 / 30.0 / 33.1     33.0 / 30.0 / 32.9
+vbcm servo, phase margin (deg)              70.2 / 77.0 / 62.1     69.7 / 76.7 / 61.6
+==========================================  =====================  =====================
+
+The block rows come from ``signoff run signoff/BLOCK.toml``, the converter's from ``signoff sim
+signoff/springmass.toml gain`` and ``stability`` with ``--corner tt,slow,fast --samples 0``. The
+Miller capacitors are now 4.4 % smaller than before in the extraction, so most loops cross 3 to
+5 % higher and lose up to 1 degree.
 
 Crossings
 ---------

@@ -192,3 +192,12 @@ the stability testbench in the phase-1a state.
        stands in the pending list and the converter is open until the offset is traced.
      - startup_mismatch row (run of the commit that added it, extracted core, eight samples
        from 1.2 to 15.3 mV)
+   * - Magic's met4-over-met3 plate capacitance was trimmed on CI, CNI and CNC as an artefact
+       but kept on the Miller capacitors (+37.6 fF per side, +4.4 %) and the other MIMs.
+     - minor
+     - A lone unit extracted 5.0 % (4.18 um) and 4.4 % (22.21 um) above the kit model. capm
+       lies between the plates at the strap's potential, so the extra is an artefact. The
+       drawing helpers now cut every MIM's strap to one pad, in every block.
+     - block configurations (SIGNOFF PASS, full-strap fault caught at 1.048 to 1.066), gain
+       and stability testbenches at every corner on the extracted core (runs of the commit that
+       made the change, design notes, section MIM top plates)

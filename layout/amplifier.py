@@ -303,7 +303,7 @@ def draw_amplifier(drawing):
     mim_y = -43.0 - 10.43
     for sign in (-1, 1):
         x = sign * 65.16
-        miller, plates = drawing.mim("amplifier_miller", 20.46, 20.46)
+        miller, plates = drawing.mim("amplifier_miller", 20.46, 20.46, at=65.16 - 62.5)
         trans = drawing.place(top, miller, x, mim_y, mirror_x=sign > 0, rotate=180 if sign > 0 else 0)
         plate, strip = transformed(plates["t"], trans), transformed(plates["c"], trans)
         drawing.via(top, sign * 62.5, plate_via, "met3", "met4")
@@ -355,7 +355,7 @@ def draw_amplifier(drawing):
     drawing.via(top, positions[40], low_line, "met1", "met2")
     drawing.wire(top, "met1", [(positions[40], low_line), (positions[40], upper)], 0.4)
 
-    servo_cap, plates = drawing.mim("amplifier_servo", 22.2, 22.2)
+    servo_cap, plates = drawing.mim("amplifier_servo", 22.2, 22.2, at=snap(37.03 - replica_x))
     trans = drawing.place(top, servo_cap, 37.03, -43.0 - 11.3, mirror_x=True, rotate=180)
     plate, strip = transformed(plates["t"], trans), transformed(plates["c"], trans)
     drawing.via(top, replica_x, plate_via, "met3", "met4")

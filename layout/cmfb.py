@@ -84,7 +84,7 @@ def cmfb_side(drawing, top, side, parts, taps):
     for net, plate in (("cmctl", sense_bottom), ("rbp", refresh_bottom)):
         y = onto(net, plate.cx, "met3", "met4")
         wire("met4", [(plate.cx, y), (plate.cx, plate.y1 + 0.6)], plate.x2 - plate.x1)
-    x = snap(refresh_top.x2 - 0.6)
+    x = snap(refresh_top.cx)
     y = onto("rop", x, "met3", "met4")
     wire("met4", [(x, y), (x, refresh_top.y1 + 0.6)], 0.6)
 
@@ -136,9 +136,10 @@ def draw_cmfb(drawing):
     top = drawing.layout.create_cell("cmfb")
     nfet, npins = drawing.mos("cmfb_nfet", "n", w=0.42, l=0.15, nf=1, lvt=True)
     pfet, ppins = drawing.mos("cmfb_pfet", "p", w=1.0, l=0.35, nf=1, lvt=True)
-    sense, spins = drawing.mim("cmfb_sense", 9.85, 9.85)
-    refresh, rpins = drawing.mim("cmfb_refresh", 17.17, 17.17)
-    hold, hpins = drawing.mim("cmfb_hold", 22.21, 22.21)
+    # top-plate pads under the outp, rop and vbcm risers
+    sense, spins = drawing.mim("cmfb_sense", 9.85, 9.85, edge="lower", at=-4.96)
+    refresh, rpins = drawing.mim("cmfb_refresh", 17.17, 17.17, edge="lower", at=7.06)
+    hold, hpins = drawing.mim("cmfb_hold", 22.21, 22.21, at=4.34)
     parts = (nfet, npins, pfet, ppins, sense, spins, refresh, rpins, hold, hpins)
     taps = {}
     for side in "pn":

@@ -70,6 +70,7 @@ class Drawing:
         self.layout.dbu = DBU
         self.index = {name: self.layout.layer(*number) for name, number in LAYERS.items()}
         self.kit = {}
+        self.pads = {}
 
     def layer(self, name):
         if name in self.index:
@@ -235,14 +236,10 @@ class Drawing:
         return [Box(*(v * DBU for v in (s.bbox().left, s.bbox().bottom, s.bbox().right, s.bbox().top)))
                 for s in cell.shapes(self.layer(layer)).each()]
 
-    def mim(self, name, w, l, coverage=100):
-        """cap_mim_m3_1 from the kit: t is the top plate, c the bottom plate, both on met4.
-
-        coverage (%) narrows the met4 strap on the top plate. Magic counts that strap's area and edges
-        as coupling to the bottom plate, about 1.9 fF on a 4.18 um unit at 100 % and 0.7 fF at 1 %.
-        """
-        params = {"w": w, "l": l} if coverage == 100 else {"w": w, "l": l, "ccov": coverage}
-        cell = self.kit_device(name, "sky130_fd_pr__cap_mim_m3_1", params)
+    def kit_mim(self, name, w, l):
+        """cap_mim_m3_1 as the kit's generator draws it: t is the met4 strap over the top plate, c the
+        bottom plate's met4 strip."""
+        cell = self.kit_device(name, "sky130_fd_pr__cap_mim_m3_1", {"w": w, "l": l})
         plate = self.shapes(cell, "capm")[0]
         top = bottom = None
         for box in self.shapes(cell, "met4"):
@@ -251,6 +248,54 @@ class Drawing:
             else:
                 bottom = box
         return cell, {"t": top, "c": bottom}
+
+    def mim(self, name, w, l, edge="upper", at=None):
+        """cap_mim_m3_1 with its top plate reached through one minimum-area met4 pad: t is the pad,
+        c the bottom plate's met4 strip.
+
+        The pad sits inside the strap's upper or lower edge, centred at x = at in the device's own
+        frame (the generator's origin; the plate's centre by default).
+
+        The generator's strap covers the whole plate, and Magic counts it against the met3 bottom
+        plate at the met4-to-met3 rate (84 aF/um2), because its rules leave out capm, which lies
+        between the two at the strap's own potential. That adds 4.4 to 5 % to every MIM in the
+        extraction. The model already holds the plate's area and edge, so we cut the strap to a pad.
+        """
+        # the kit's cell is cached by size, so every MIM of one size shares one pad
+        key = (w, l)
+        if key in self.pads:
+            if self.pads[key][0] != (edge, at):
+                raise ValueError(f"MIM {w} x {l} is already drawn with its pad at {self.pads[key][0]}")
+            return self.pads[key][1]
+
+        cell, terminals = self.kit_mim(name, w, l)
+        plate = self.shapes(cell, "capm")[0]
+        strap = terminals["t"]
+        for layer in ("met4", "via3"):
+            shapes = cell.shapes(self.layer(layer))
+            for shape in list(shapes.each()):
+                box = shape.bbox()
+                x, y = box.center().x * DBU, box.center().y * DBU
+                if plate.x1 < x < plate.x2 and plate.y1 < y < plate.y2:
+                    shapes.erase(shape)
+
+        # pad with two cuts
+        x = snap(plate.cx if at is None else at)
+        if not strap.x1 + 0.165 <= x <= strap.x2 - 0.165:
+            raise ValueError(f"MIM {name}: pad at x = {x} is off the strap")
+        if edge == "upper":
+            pad = Box(x - 0.165, strap.y2 - 0.73, x + 0.165, strap.y2)
+        elif edge == "lower":
+            pad = Box(x - 0.165, strap.y1, x + 0.165, strap.y1 + 0.73)
+        else:
+            raise ValueError(f"MIM pad edge must be upper or lower, not {edge}")
+        self.rect(cell, "met4", pad)
+        for dy in (-0.2, 0.2):
+            self.rect(cell, "via3", Box(x - 0.1, pad.cy + dy - 0.1, x + 0.1, pad.cy + dy + 0.1))
+
+        result = cell, {"t": pad, "c": terminals["c"]}
+        self.pads[key] = ((edge, at), result)
+        return result
 
     def resistor(self, name, width, length):
         """res_high_po from the kit: a and b are the met1 heads. Its guard ring, the body, is on li only."""

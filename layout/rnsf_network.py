@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Draws the RNSF network into build/gds."""
 
-from drawing import DBU, Box, build, transformed
+from drawing import Box, build, transformed
 
 
 # RNSF network floorplan in um. The block is mirrored about y = 0 with side p above.
@@ -231,32 +231,12 @@ def rnsf_dummies(drawing, top, unit):
     rnsf_line(drawing, top, "met2", RNSF_ARRAY_VSS, -RNSF_VSS_BAR, RNSF_VSS_BAR)
 
 
-def rnsf_unit(drawing):
-    """The array's 4.18 um unit, its top-plate strap cut to a minimum-area pad at the upper edge.
-
-    Magic counts the strap's area and edges as coupling to the bottom plate, although capm lies
-    between them at the strap's own potential. On CI that coupling adds to CI at every corner.
-    """
-    cell, terminals = drawing.mim("rnsf_unit", 4.18, 4.18, coverage=1)
-    strap = terminals["t"]
-    pad = Box(strap.x1, strap.y2 - 0.73, strap.x2, strap.y2)
-    for layer in ("met4", "via3"):
-        shapes = cell.shapes(drawing.layer(layer))
-        for shape in list(shapes.each()):
-            box = shape.bbox()
-            on_strap = abs((box.left + box.right) / 2 * DBU - strap.cx) < 0.5
-            if on_strap and (layer == "met4" or box.bottom * DBU < pad.y1 + 0.065):
-                shapes.erase(shape)
-    drawing.rect(cell, "met4", pad)
-    return cell, {"t": pad, "c": terminals["c"]}
-
-
 def draw_rnsf_network(drawing):
     top = drawing.layout.create_cell("rnsf_network")
     parts = {
         "cosa": drawing.mim("rnsf_cosa", 22.21, 22.21),
-        "ccm": drawing.mim("rnsf_ccm", 12.1, 12.1, coverage=1),
-        "unit": rnsf_unit(drawing),
+        "ccm": drawing.mim("rnsf_ccm", 12.1, 12.1, edge="lower"),
+        "unit": drawing.mim("rnsf_unit", 4.18, 4.18),
         "n1": drawing.mos("rnsf_n1", "n", 1, 0.15),
         "n2": drawing.mos("rnsf_n2", "n", 2, 0.15),
         "n042": drawing.mos("rnsf_n042", "n", 0.42, 0.15),
