@@ -1,7 +1,8 @@
 * bench fixture: sensor model, reference impedances, input buffers, output samplers
 
-* sensor: 550 fF +- dC per side (dC in fF from v(dcf)), 2 pF per electrode
-.param cstatic=550f cparasitic=2p
+* sensor: 550 fF +- dC per side (dC in fF from v(dcf)), 2 pF per electrode, and cparasitic_p
+* more on the inp electrode alone for a parasitic mismatch
+.param cstatic=550f cparasitic=2p cparasitic_p=0
 * dC is a current of v(dcf) times that of a 1 fF copy, because a ddt() source stalls the
 * timestep at the first clock edge. dC only changes in phase 1a, with no voltage across it.
 .subckt sensor rotor inp inn dcf vss
@@ -15,7 +16,7 @@ esn copyn vss rotor inn 1
 vsn copyn unitn 0
 cun unitn vss 1f
 bsn rotor inn i = -v(dcf) * i(vsn)
-cep inp vss {cparasitic}
+cep inp vss {cparasitic + cparasitic_p}
 cen inn vss {cparasitic}
 .ends sensor
 

@@ -200,6 +200,27 @@ Gain margin against the sensor and against layout
    summing nodes, CI's top plate and the gate wiring, and the extracted coupling is checked
    before the core is signed off. CI is re-centred on the extracted gain if the gain moves.
 
+Electrode parasitic mismatch reads as offset
+   Each electrode's parasitic takes its own side's share of the phase-3 common-mode step of the
+   summing nodes (0.5997 V at the end of phase 2 to 0.5550 V at the end of phase 3 in the
+   stability testbench at tt, commit aae6ebd, extracted core). A mismatch between the two
+   parasitics therefore leaves a differential charge, which reads as dC. The bench parameter
+   ``cparasitic_p`` (default 0) adds parasitic to the inp electrode alone. The gain testbench at
+   tt on the extracted core (``signoff sim signoff/springmass.toml gain --corner tt --samples 0``,
+   with and without ``--at cparasitic_p=100f``, at the commit that added the parameter) gave:
+
+   ==========================  =================  ===========  =================
+   inp electrode               Gain (mV/fF)       Offset (mV)  Offset (fF)
+   ==========================  =================  ===========  =================
+   2 pF, nominal               29.325             +0.44        +0.02
+   2.1 pF                      29.357             -115.66      -3.94
+   ==========================  =================  ===========  =================
+
+   100 fF of mismatch moves the offset by -116.1 mV, which is -3.96 fF at the mean gain. The
+   charge estimate (100 fF x 44.7 mV over twice the 0.555 V that drives each sensor side) gives
+   -4.0 fF. The row is judged at the nominal sensor, and the datasheet gives the figure as an
+   application note.
+
 The gain testbench never sampled its +20 fF frame
    The transient stopped at 30 us, and valid falls for the +20 fF frame 0.9 ns later, so the gain
    row was fitted over -20 to +10 fF and a second 0 fF frame left over from the warm-up. Every

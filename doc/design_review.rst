@@ -201,3 +201,10 @@ the stability testbench in the phase-1a state.
      - block configurations (SIGNOFF PASS, full-strap fault caught at 1.048 to 1.066), gain
        and stability testbenches at every corner on the extracted core (runs of the commit that
        made the change, design notes, section MIM top plates)
+   * - A mismatch between the electrodes' parasitics turns the phase-3 common-mode step of the
+       summing nodes into an offset, about 4 fF per 100 fF, and nothing recorded it.
+     - minor
+     - The bench parameter cparasitic_p adds parasitic to one electrode (default 0). The offset
+       it causes is measured and given in the datasheet's application notes.
+     - gain testbench at tt on the extracted core with 100 fF on inp: -116.1 mV, -3.96 fF (run
+       of the commit that added the parameter)
