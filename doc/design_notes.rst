@@ -109,6 +109,33 @@ Startup row missed at 53 mV
    precharge does not kick the replica servo. The row then passed at every corner, at 4.3 to
    5.6 mV in the CI run of commit 2f55b30.
 
+Startup over mismatch missed at 15.3 mV
+   The nominal start-up figure is almost all static offset (-5.4 to -5.7 mV over clocks 10 to
+   20 at tt), so an own row holds the same figure to the same 10 mV over the rejection row's
+   eight fixed-seed mismatch samples. Its first run missed in two samples, and the row stands in
+   the pending list until the offset is traced. Four samples also wander by about 4 mV from frame
+   to frame, where the nominal run holds within 0.3 mV. The figures are from ``signoff sim
+   signoff/springmass.toml startup --corner tt --samples 8`` at the commit that added the row, on
+   the extracted core with the clock generator and bias tree as schematics.
+
+   ==========  ===============  ===============  ================  ================
+   Run         worst (mV)       clock 20 (mV)    mean (mV)         spread (mV)
+   ==========  ===============  ===============  ================  ================
+   nominal     5.7              -5.6             -5.6              0.3
+   sample 1    4.2              0.2              -2.0              4.4
+   sample 2    1.9              1.9              1.9               0.1
+   sample 3    10.3             -8.6             -8.4              3.6
+   sample 4    15.3             -12.2            -13.0             3.9
+   sample 5    5.3              -5.3             -5.2              0.2
+   sample 6    2.7              -1.6             -1.1              4.0
+   sample 7    4.8              4.6              4.5               1.2
+   sample 8    1.2              -1.0             -1.1              0.2
+   ==========  ===============  ===============  ================  ================
+
+   Worst, mean and spread are over clocks 10 to 20, worst being the row's figure. Each sample
+   took about 3.4 min of CPU (30.4 min for the nominal run and the eight samples), so the row adds
+   about 27 min of CPU to a CI run. With three runs at a time the nine took 10 min 50 s.
+
 Rejection read 12.9 dB with 49 dB available
    The measure kept a frame in which the ramp timer and the mode latch were still starting up, so
    the RNSF-on run still showed the RNSF-off shift there. The rejection testbench skips three frames
@@ -172,6 +199,27 @@ Gain margin against the sensor and against layout
    0.5 fF costs 1.3 % of gain. We budget 0.3 fF per side. The outputs are routed away from the
    summing nodes, CI's top plate and the gate wiring, and the extracted coupling is checked
    before the core is signed off. CI is re-centred on the extracted gain if the gain moves.
+
+Electrode parasitic mismatch reads as offset
+   Each electrode's parasitic takes its own side's share of the phase-3 common-mode step of the
+   summing nodes (0.5997 V at the end of phase 2 to 0.5550 V at the end of phase 3 in the
+   stability testbench at tt, commit aae6ebd, extracted core). A mismatch between the two
+   parasitics therefore leaves a differential charge, which reads as dC. The bench parameter
+   ``cparasitic_p`` (default 0) adds parasitic to the inp electrode alone. The gain testbench at
+   tt on the extracted core (``signoff sim signoff/springmass.toml gain --corner tt --samples 0``,
+   with and without ``--at cparasitic_p=100f``, at the commit that added the parameter) gave:
+
+   ==========================  =================  ===========  =================
+   inp electrode               Gain (mV/fF)       Offset (mV)  Offset (fF)
+   ==========================  =================  ===========  =================
+   2 pF, nominal               29.325             +0.44        +0.02
+   2.1 pF                      29.357             -115.66      -3.94
+   ==========================  =================  ===========  =================
+
+   100 fF of mismatch moves the offset by -116.1 mV, which is -3.96 fF at the mean gain. The
+   charge estimate (100 fF x 44.7 mV over twice the 0.555 V that drives each sensor side) gives
+   -4.0 fF. The row is judged at the nominal sensor, and the datasheet gives the figure as an
+   application note.
 
 The gain testbench never sampled its +20 fF frame
    The transient stopped at 30 us, and valid falls for the +20 fF frame 0.9 ns later, so the gain
@@ -345,6 +393,21 @@ The servo's gain margin falls in the flat region above its nulling-resistor zero
 crossing at 16 to 19 MHz, and agrees with the 12 to 19 dB of the block runs. The first-stage loop
 shows 22.6 to 23.7 dB, more than the 18 dB of the block runs, and we have not traced the
 difference. The two sweeps add about 10 s of CPU to each stability run.
+
+The first-stage loop is also opened in the phase-1a state, where the first stage is autozeroed
+onto the gates, with the sense-mirror copy biased again at that state's levels. It has less
+margin there than in the third phase, lowest at the fast corner, and two more own rows hold it to
+the same 45 degrees and 10 dB. The figures below are from ``signoff sim signoff/springmass.toml
+stability --corner CORNER`` on the extracted core, at the commit that added those rows.
+
+===================================================  ======  ======  ======
+Figure, phase-1a state                               tt      slow    fast
+===================================================  ======  ======  ======
+First-stage common-mode loop, phase margin (deg)     69.1    73.4    65.9
+First-stage common-mode loop, gain margin (dB)       33.1    30.0    33.1
+First-stage common-mode loop, crossover (MHz)        2.15    2.75    1.98
+First-stage common-mode loop, gain at 0.1 Hz (dB)    23.0    23.0    21.8
+===================================================  ======  ======  ======
 
 CMFB layout
 -----------
@@ -530,8 +593,8 @@ Magic coupled CI's two plates by 1.97 fF
    corner. A single unit extracted alone gave 1.89 fF with the generator's full strap, 0.68 fF
    with its narrowest strap (contact coverage 1 %) and 0.16 fF with the strap cut to one
    minimum-area pad at the edge where the wire leaves. Every array unit is now drawn that way, and
-   CNC's units are mirrored so that their pads face the centre channel. CCM uses the narrowest
-   strap. COSA keeps the full strap because its extra coupling lies in parallel with 4 pF.
+   CNC's units are mirrored so that their pads face the centre channel. Since then every MIM of
+   every block gets such a pad (see MIM top plates below).
 
 Summing nodes shorted to vss and vref in the first extraction
    A via onto a vertical rail had a landing pad 0.64 um tall, which reached the body-tap rung 0.2
@@ -652,9 +715,9 @@ Most of the gate-to-first-stage coupling lies inside the pair, between the gate 
 drain columns. Of the output capacitance, 37.6 fF per side is to the Miller bottom plate. That
 matches the met4-to-met3 plate capacitance of Magic's extraction rules (84 aF/um2) over the 403 um2
 top plate, counted beside the capacitor device, whose model already holds its area and perimeter
-terms. The extracted Miller capacitance is therefore 4.4 % above the schematic's, and every MIM
-drawn with the generator's full strap gains about the same share (the RNSF network trims it on
-CI, CNI and CNC). The converter's testbenches run with the extracted amplifier in sign-off.
+terms. The extracted Miller capacitance was therefore 4.4 % above the schematic's, until the
+strap was cut to a pad on every MIM (see MIM top plates below). The converter's testbenches run
+with the extracted amplifier in sign-off.
 
 Gate buses coupled 0.15 fF to outp on side p only
    The gate buses first ran between the output sources and the vdd bar, 1.5 um above the drain
@@ -693,6 +756,80 @@ Vertices off the 5 nm grid
 Taps 0.25 um apart
    The right dummy of the input pair and the servo pair came too close. The servo devices moved
    right.
+
+MIM top plates
+--------------
+
+Every MIM in the drawn blocks reaches its top plate through one minimum-area met4 pad with two
+cuts, inside the plate's upper or lower edge and under the wire that leaves it. The shared
+drawing helpers cut the generator's strap down to that pad for every block, so a new block gets
+it too. Before, only CI, CNI and CNC had the pad, and CCM had the generator's narrowest strap.
+
+The generator's strap covers the whole plate, and Magic counts it against the met3 bottom plate.
+To see whether that capacitance is real, we drew one lone unit of each size with the generator
+at full coverage, extracted it with ``signoff extract`` on a scratch configuration at commit
+827930a, and compared it with the kit model of the same w and l in ngspice (tt library, 27 C, AC
+at 1 MHz with the bottom plate on a 0 V source). The extracted netlist holds the same kit device
+plus a capacitor between the plates.
+
+===============  ==========  ==============  ==========  ==========
+Unit             Model (fF)  Extracted (fF)  Extra (fF)  Extra (%)
+===============  ==========  ==============  ==========  ==========
+4.18 x 4.18 um   37.69       39.57           1.89        5.0
+22.21 x 22.21    1001.2      1045.1          43.9        4.4
+===============  ==========  ==============  ==========  ==========
+
+The extra is Magic's met4-to-met3 overlap rule (84.03 aF/um2, with its edge terms) applied to the
+strap. On the large unit the 476 um2 of strap give 40.0 fF from the area term alone. Magic keeps
+capm on a plane of its own, outside the planes between metal3 and metal4, so the rule does not
+see it. In the process capm lies between the met3 bottom plate and the met4 strap, joined to the
+strap through the cuts, so over the whole MIM area the strap's field ends on capm at its own
+potential and none of it reaches met3. The capacitance between the plates is capm over met3,
+which the model already holds with its area and edge terms. The extra is therefore an artefact
+of the extraction, and counting it made every MIM 4.4 to 5 % too large.
+
+With the pads, ``signoff extract`` on each block at the commit that made the change removed
+these capacitances between each MIM's plates. The kit devices are unchanged.
+
+===============================  =====  ===========  ==========
+Capacitor (nets)                 Per    Before (fF)  After (fF)
+===============================  =====  ===========  ==========
+Miller (nullp to outp)           side   37.6         0.5
+Servo (replica to servonull)     block  44.0         0.4
+CMFB sense (cmctl to outp)       side   12.4         3.4
+CMFB refresh (rbp to rop)        side   28.4         2.0
+CMFB hold (vbcm to vss)          block  99.5         7.7
+COSA, four units (gatep to inp)  side   179.7        4.6
+CCM (ccmd to inp)                side   3.2          1.5
+===============================  =====  ===========  ==========
+
+What is left is wiring. The block configurations still end with SIGNOFF PASS, and the planted
+full-strap unit is still caught by the RNSF network's row. The converter's testbenches at the
+same commit, on the extracted core, moved by little. The earlier figures are the CI run of commit
+c2d0d8c for the block rows and the gain, and the stability runs of commit 75bc953 for the loops.
+
+==========================================  =====================  =====================
+Figure (tt / slow / fast)                   Before                 After
+==========================================  =====================  =====================
+Amplifier open-loop gain (dB)               93.0 / 94.0 / 91.3     93.0 / 94.0 / 91.3
+CMFB refresh fraction                       0.730 / 0.732 / 0.727  0.729 / 0.731 / 0.726
+RNSF network CI ratio                       1.008 / 1.007 / 1.009  1.008 / 1.007 / 1.009
+RNSF network CI ratio, full-strap fault     1.048 to 1.066         1.048 to 1.066
+Conversion gain (mV/fF)                     29.35 / 25.60 / 33.90  29.33 / 25.58 / 33.87
+Differential loop, phase margin (deg)       88.0 / 88.5 / 87.6     87.8 / 88.3 / 87.5
+Common-mode loop, phase margin (deg)        88.9 / 89.4 / 89.4     89.1 / 89.5 / 89.7
+Offset-sampling loop, phase margin (deg)    89.4 / 77.5 / 92.9     88.4 / 76.5 / 92.0
+Noise-integration loop, phase margin (deg)  90.1 / 90.7 / 89.3     90.0 / 90.6 / 89.2
+First-stage CM loop, phase 3, PM (deg)      89.6 / 88.9 / 89.9     89.4 / 88.6 / 89.7
+First-stage CM loop, phase 1a, PM (deg)     69.1 / 73.4 / 65.9     68.4 / 73.0 / 65.2
+First-stage CM loop, phase 1a, GM (dB)      33.1 / 30.0 / 33.1     33.0 / 30.0 / 32.9
+vbcm servo, phase margin (deg)              70.2 / 77.0 / 62.1     69.7 / 76.7 / 61.6
+==========================================  =====================  =====================
+
+The block rows come from ``signoff run signoff/BLOCK.toml``, the converter's from ``signoff sim
+signoff/springmass.toml gain`` and ``stability`` with ``--corner tt,slow,fast --samples 0``. The
+Miller capacitors are now 4.4 % smaller than before in the extraction, so most loops cross 3 to
+5 % higher and lose up to 1 degree.
 
 Crossings
 ---------

@@ -161,3 +161,50 @@ The review read the five cells, the testbenches, the noise testbench and a conve
      - minor
      - Each such gate carries its reason.
      - reading of the clock generator cell
+
+Review of the signed-off design
+-------------------------------
+
+The review read the five cells, the testbenches, the noise and model commands, the layout and
+floorplan scripts and the sign-off files, and ran the gain testbench at tt with added coupling and
+the stability testbench in the phase-1a state.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The first-stage common-mode loop was held to 45 degrees in the third-phase state only. In
+       the phase-1a state it had 68.3 degrees at tt and 64.9 at fast, and no row covered it.
+     - minor
+     - The stability testbench also opens the loop in the phase-1a state, and own rows hold it
+       to 45 degrees and 10 dB there.
+     - stability testbench at every corner, 65.9 to 73.4 degrees and 30.0 to 33.1 dB on the
+       extracted core (runs of the commit that added the rows)
+   * - The start-up row's room was mostly a static common-mode offset, and no mismatch run
+       covered it.
+     - minor
+     - An own row holds the same figure to the same 10 mV over the rejection row's eight
+       fixed-seed mismatch samples at tt. Two samples miss it (10.3 and 15.3 mV), so the row
+       stands in the pending list and the converter is open until the offset is traced.
+     - startup_mismatch row (run of the commit that added it, extracted core, eight samples
+       from 1.2 to 15.3 mV)
+   * - Magic's met4-over-met3 plate capacitance was trimmed on CI, CNI and CNC as an artefact
+       but kept on the Miller capacitors (+37.6 fF per side, +4.4 %) and the other MIMs.
+     - minor
+     - A lone unit extracted 5.0 % (4.18 um) and 4.4 % (22.21 um) above the kit model. capm
+       lies between the plates at the strap's potential, so the extra is an artefact. The
+       drawing helpers now cut every MIM's strap to one pad, in every block.
+     - block configurations (SIGNOFF PASS, full-strap fault caught at 1.048 to 1.066), gain
+       and stability testbenches at every corner on the extracted core (runs of the commit that
+       made the change, design notes, section MIM top plates)
+   * - A mismatch between the electrodes' parasitics turns the phase-3 common-mode step of the
+       summing nodes into an offset, about 4 fF per 100 fF, and nothing recorded it.
+     - minor
+     - The bench parameter cparasitic_p adds parasitic to one electrode (default 0). The offset
+       it causes is measured and given in the datasheet's application notes.
+     - gain testbench at tt on the extracted core with 100 fF on inp: -116.1 mV, -3.96 fF (run
+       of the commit that added the parameter)
