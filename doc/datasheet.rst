@@ -538,11 +538,12 @@ it with 1.1 % to spare at the slow corner and 0.9 % at the fast one.
 A mismatch between the parasitic capacitances of the two electrodes appears as an offset. In
 phase 3 both summing nodes step down by about 45 mV in common mode, and each electrode's
 parasitic carries its own share of that step into CI. In the gain testbench at tt on the
-extracted core (commit of the ``cparasitic_p`` bench parameter), 100 fF more on the inp electrode
-alone moved the offset by -116.1 mV, which is -3.96 fF of input. At the same rate 10 fF of
-mismatch would give about 0.4 fF. Only the 100 fF case was run.
+extracted core (commit c5ac391), 100 fF more on the inp electrode alone moved the offset by
+-116.1 mV, which is -3.96 fF of input. At the same rate 10 fF of mismatch would give about
+0.4 fF. Only the 100 fF case was run.
 
-The output common mode is within 10 mV of vdd/2 from the tenth clock after power-up. rnsf_en can
+With nominal devices the output common mode is within 10 mV of vdd/2 from the tenth clock after
+power-up (see Not verified for mismatch). rnsf_en can
 change at any time, and it takes effect in the first frame whose phase 1a ends after the change.
 Block runs of the clock generator toggled rnsf_en in every phase at tt, slow and fast at 250 kHz
 without a glitch (design notes, section Clock generator). The toggle was not run at 62.5 kHz.

@@ -115,8 +115,8 @@ Startup over mismatch missed at 15.3 mV
    eight fixed-seed mismatch samples. Its first run missed in two samples, and the row stands in
    the pending list until the offset is traced. Four samples also wander by about 4 mV from frame
    to frame, where the nominal run holds within 0.3 mV. The figures are from ``signoff sim
-   signoff/springmass.toml startup --corner tt --samples 8`` at the commit that added the row, on
-   the extracted core with the clock generator and bias tree as schematics.
+   signoff/springmass.toml startup --corner tt --samples 8`` at commit d8acdfe, on the extracted
+   core with the clock generator and bias tree as schematics.
 
    ==========  ===============  ===============  ================  ================
    Run         worst (mV)       clock 20 (mV)    mean (mV)         spread (mV)
@@ -135,6 +135,11 @@ Startup over mismatch missed at 15.3 mV
    Worst, mean and spread are over clocks 10 to 20, worst being the row's figure. Each sample
    took about 3.4 min of CPU (30.4 min for the nominal run and the eight samples), so the row adds
    about 27 min of CPU to a CI run. With three runs at a time the nine took 10 min 50 s.
+
+   The same run at commit c5ac391, after the MIM pads, gave 1.3 to 16.6 mV, with samples 3 and 4
+   again outside (11.5 and 16.6 mV) and means within 1.8 mV of the first run. Its nine runs took
+   24.9 min of CPU and 8 min 45 s with three at a time. The nominal run itself then showed the
+   wander too (see MIM top plates).
 
 Rejection read 12.9 dB with 49 dB available
    The measure kept a frame in which the ramp timer and the mode latch were still starting up, so
@@ -207,7 +212,7 @@ Electrode parasitic mismatch reads as offset
    parasitics therefore leaves a differential charge, which reads as dC. The bench parameter
    ``cparasitic_p`` (default 0) adds parasitic to the inp electrode alone. The gain testbench at
    tt on the extracted core (``signoff sim signoff/springmass.toml gain --corner tt --samples 0``,
-   with and without ``--at cparasitic_p=100f``, at the commit that added the parameter) gave:
+   with and without ``--at cparasitic_p=100f``, at commit c5ac391) gave:
 
    ==========================  =================  ===========  =================
    inp electrode               Gain (mV/fF)       Offset (mV)  Offset (fF)
@@ -218,8 +223,7 @@ Electrode parasitic mismatch reads as offset
 
    100 fF of mismatch moves the offset by -116.1 mV, which is -3.96 fF at the mean gain. The
    charge estimate (100 fF x 44.7 mV over twice the 0.555 V that drives each sensor side) gives
-   -4.0 fF. The row is judged at the nominal sensor, and the datasheet gives the figure as an
-   application note.
+   -4.0 fF. No row judges the offset, and the datasheet gives the figure as an application note.
 
 The gain testbench never sampled its +20 fF frame
    The transient stopped at 30 us, and valid falls for the +20 fF frame 0.9 ns later, so the gain
@@ -398,7 +402,7 @@ The first-stage loop is also opened in the phase-1a state, where the first stage
 onto the gates, with the sense-mirror copy biased again at that state's levels. It has less
 margin there than in the third phase, lowest at the fast corner, and two more own rows hold it to
 the same 45 degrees and 10 dB. The figures below are from ``signoff sim signoff/springmass.toml
-stability --corner CORNER`` on the extracted core, at the commit that added those rows.
+stability --corner CORNER`` on the extracted core, at commit 75bc953.
 
 ===================================================  ======  ======  ======
 Figure, phase-1a state                               tt      slow    fast
@@ -788,7 +792,7 @@ potential and none of it reaches met3. The capacitance between the plates is cap
 which the model already holds with its area and edge terms. The extra is therefore an artefact
 of the extraction, and counting it made every MIM 4.4 to 5 % too large.
 
-With the pads, ``signoff extract`` on each block at the commit that made the change removed
+With the pads, ``signoff extract`` on each block at commit aae6ebd removed
 these capacitances between each MIM's plates. The kit devices are unchanged.
 
 ===============================  =====  ===========  ==========
@@ -830,6 +834,14 @@ The block rows come from ``signoff run signoff/BLOCK.toml``, the converter's fro
 signoff/springmass.toml gain`` and ``stability`` with ``--corner tt,slow,fast --samples 0``. The
 Miller capacitors are now 4.4 % smaller than before in the extraction, so most loops cross 3 to
 5 % higher and lose up to 1 degree.
+
+The locked start-up row read 8.77, 7.00 and 5.74 mV at tt, slow and fast at commit c5ac391 (same
+layout), against 5.7, 6.7 and 5.5 mV in the CI run of commit c2d0d8c. At tt its mean over clocks
+10 to 20 stayed at -5.6 mV, and the rise is one step of 4.4 mV at clock 14 that decays over the
+next frames. A rerun of the same deck gives the same waveform. In that run the clock generator's
+phase-1 lengths move by up to 10 ns from frame to frame after the tenth clock (autozero 396 to
+403 ns, reset 208 to 218 ns, phase 2 1327 to 1339 ns), which is the testbenches' maximum time
+step. We have not traced the step to them.
 
 Crossings
 ---------

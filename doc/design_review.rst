@@ -183,28 +183,28 @@ the stability testbench in the phase-1a state.
      - The stability testbench also opens the loop in the phase-1a state, and own rows hold it
        to 45 degrees and 10 dB there.
      - stability testbench at every corner, 65.9 to 73.4 degrees and 30.0 to 33.1 dB on the
-       extracted core (runs of the commit that added the rows)
+       extracted core (runs of commit 75bc953)
    * - The start-up row's room was mostly a static common-mode offset, and no mismatch run
        covered it.
      - minor
      - An own row holds the same figure to the same 10 mV over the rejection row's eight
        fixed-seed mismatch samples at tt. Two samples miss it (10.3 and 15.3 mV), so the row
        stands in the pending list and the converter is open until the offset is traced.
-     - startup_mismatch row (run of the commit that added it, extracted core, eight samples
-       from 1.2 to 15.3 mV)
+     - startup_mismatch row (run of commit d8acdfe, extracted core, eight samples from 1.2 to
+       15.3 mV, and 1.3 to 16.6 mV at commit c5ac391)
    * - Magic's met4-over-met3 plate capacitance was trimmed on CI, CNI and CNC as an artefact
        but kept on the Miller capacitors (+37.6 fF per side, +4.4 %) and the other MIMs.
      - minor
      - A lone unit extracted 5.0 % (4.18 um) and 4.4 % (22.21 um) above the kit model. capm
-       lies between the plates at the strap's potential, so the extra is an artefact. The
-       drawing helpers now cut every MIM's strap to one pad, in every block.
+       lies between the strap and the bottom plate at the strap's potential, so the extra is an
+       artefact. The drawing helpers now cut every MIM's strap to one pad, in every block.
      - block configurations (SIGNOFF PASS, full-strap fault caught at 1.048 to 1.066), gain
-       and stability testbenches at every corner on the extracted core (runs of the commit that
-       made the change, design notes, section MIM top plates)
+       and stability testbenches at every corner on the extracted core (runs of commit aae6ebd,
+       design notes, section MIM top plates)
    * - A mismatch between the electrodes' parasitics turns the phase-3 common-mode step of the
        summing nodes into an offset, about 4 fF per 100 fF, and nothing recorded it.
      - minor
      - The bench parameter cparasitic_p adds parasitic to one electrode (default 0). The offset
        it causes is measured and given in the datasheet's application notes.
      - gain testbench at tt on the extracted core with 100 fF on inp: -116.1 mV, -3.96 fF (run
-       of the commit that added the parameter)
+       of commit c5ac391)
