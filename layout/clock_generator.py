@@ -11,8 +11,6 @@ PMOS, every terminal is a contact column and each pin is a via stack to met2, so
 only drops and tracks. Row A's drops rise to the channel and row B's fall to it.
 """
 
-import klayout.db as db
-
 from drawing import Box, build, snap, transformed
 
 # row template, heights above the row's origin
@@ -20,7 +18,6 @@ VSS_RAIL, VDD_RAIL = (0.0, 0.48), (6.32, 6.8)
 N_BOTTOM, GATE_Y, P_TOP = 1.0, 3.1, 5.6
 N_STRAP, P_STRAP = 0.685, 5.915          # li straps of nets local to one diffusion
 NWELL = (3.2, 7.0)
-ROW_HEIGHT = 7.0
 SD, END, GAP = 0.69, 0.2, 0.84           # source/drain width, diffusion past an end contact, cell gap
 SLOT = 0.42                              # drop pitch: terminals and gates of 0.15 um gates alternate
 
@@ -137,17 +134,48 @@ TAPS = [("clock_10", "clock_b", 4), ("clock_30", "clock_b", 12), ("split_10", "s
         ("done_30", "done_b", 12)]
 SEGMENT, BANK_PITCH, BANK_X = 30, 1.48, 104.6
 
-# main channel: track of each net, counted up from the phase channel. Nets of row A alone lie
-# lowest, nets of both rows next and nets of row B alone highest, so that no drop from one row
-# meets a drop from the other.
-TRACK_ORDER = """
-rnsf_fb rnsf_b az_e_b rnsf rnsf_en mode_b mode late_n p13_b n13 p2_b n2_b p12_b p3
-p1e cmc_b cmc cmp cmp_b valid start_n az_e az nbs nbr rst_b rst split split_n clk
-done_20_b done_10_b split_30 split_10 done done_b split_b clock_30 clock_10 done_30 clock clock_b cross ramp_reset
-slow_clock_10 slow_clock_30 slow_split_10 slow_split_30 slow_done_10_b slow_done_20_b slow_done_30
-stage source held_clear ramp_1a ramp held tail right left pbias
-""".split()
-TRACKS = {net: index for index, net in enumerate(dict.fromkeys(TRACK_ORDER))}
+# main channel, one track a line counted up from the phase channel; nets on one line share the
+# track and do not meet. Nets of row A alone lie lowest, nets of both rows next and nets of row B
+# alone highest, so that a drop from one row never runs beside a drop from the other.
+TRACK_TABLE = """
+rst p13
+split_n late_n n13 p3
+rst_b clk nbs p12_b p13_b p2_b n2_b
+az split
+start_n
+rnsf_en nbr
+az_e
+rnsf mode
+az_e_b valid
+rnsf_fb mode_b
+rnsf_b cmp
+cmp_b
+cmc_b
+p1e
+cmc
+done_20_b
+split_10
+split_30
+clock done_30
+done_10_b
+clock_b
+split_b
+cross
+done
+done_b
+ramp_reset
+clock_30
+clock_10
+pbias
+tail stage source held_clear ramp_1a slow_clock_10
+left slow_clock_30
+ramp slow_split_10
+held slow_split_30
+right slow_done_10_b
+slow_done_20_b
+slow_done_30
+"""
+TRACKS = {net: k for k, line in enumerate(TRACK_TABLE.split("\n")[1:-1]) for net in line.split()}
 TRACK_PITCH, TRACK_WIDTH = 0.42, 0.26
 
 # phase channel: met3 track of each phase line; spans that share a track do not meet
@@ -159,10 +187,12 @@ PHASE_TRACKS = {
 
 CHANNEL_Y = 18.3
 
-# capacitors: top-plate net, side, centre x, and the x of the pin whose via stack feeds the plate.
-# The held level's four units sit in a row above row B; the ramp pair, below row B over the
-# channel, reach up to their switches; each tap's capacitor, below the bank, reaches up to its
-# slow end, and its bottom plate to the bank's vss rail at x_vss; rnsf's hold sits over row A.
+# MIM capacitors, each top plate fed on met4 from a via stack on one pin of its net, every edge
+# 1.34 um or more from other met3. The held level's four units (size, left edge, pin x) sit in a
+# row above row B with their top plates on a met4 bus; the ramp pair (net, size, centre x, pin x)
+# lie below row B over the channel; each tap's capacitor (centre x, x of its bottom plate's via to
+# the vss rail) lies below the bank, under its slow end; rnsf's hold (size, centre x, pin x) lies
+# over row A. The bottom plates reach vss on met3.
 HELD = (16.3, 4.0, 68.4)
 RAMPS = [("ramp", 9.76, 62.9, 66.72), ("ramp_1a", 10.31, 76.0, 70.92)]
 TAP_CAPS = {"clock_10": (109.5, 107.5), "clock_30": (126.2, 124.5), "split_10": (136.26, 137.0),
@@ -337,12 +367,12 @@ def draw_row_frame(wire, y0, x1, x2, taps=True):
 def draw_bank(drawing, wire, row_b_y):
     """Tap resistors as 30 um kit segments in series, both ends of a chain at the bottom.
 
-    Returns each chain's (input, slow node) pins as (x, y) of the bottom heads.
+    Returns the bank's left and right edges and its top.
     """
     cell, heads = drawing.resistor("clock_generator_segment", "0p35", SEGMENT)
     centre = snap(row_b_y + (VSS_RAIL[0] + VSS_RAIL[1]) / 2 + 17.645)
     lower, upper = snap(centre + heads["a"].cy), snap(centre + heads["b"].cy)
-    ends, k = {}, 0
+    k = 0
     for out, source, count in TAPS:
         xs = [snap(BANK_X + (k + i) * BANK_PITCH) for i in range(count)]
         for i, x in enumerate(xs):
@@ -350,8 +380,7 @@ def draw_bank(drawing, wire, row_b_y):
             if i + 1 < count:
                 y = upper if i % 2 == 0 else lower
                 wire.rect("met1", x - 0.125, y - 0.25, xs[i + 1] + 0.125, y + 0.25)
-        ends[out] = ((source, xs[0]), (f"slow_{out}", xs[-1]))
-        for net, x in ends[out]:
+        for net, x in ((source, xs[0]), (f"slow_{out}", xs[-1])):
             wire.pin(net, x, lower, -1, li=False)
         k += count
     last = snap(BANK_X + (k - 1) * BANK_PITCH)
@@ -361,7 +390,7 @@ def draw_bank(drawing, wire, row_b_y):
     for k in range(int((last - BANK_X + 1.4) // 0.5)):
         x = BANK_X - 0.7 + k * 0.5
         wire.rect("mcon", x, bar - 0.085, x + 0.17, bar + 0.085)
-    return ends, (BANK_X - 0.95, last + 0.95, centre + 17.855), lower
+    return BANK_X - 0.95, last + 0.95, centre + 17.855
 
 
 def track_y(net):
@@ -386,6 +415,7 @@ def draw_wiring(wire, right_edge, top_y):
     assert not unused, f"tracks without pins: {unused}"
 
     # phase lines: from the output drop nearest the pin, on met3 to the pin's x and down
+    phase_spans = {}
     for net, pin_x in PHASE_PINS.items():
         x = min((x for n, x, d in drops if n == net and d > 0), key=lambda x: abs(x - pin_x))
         y = phase_y(net)
@@ -394,9 +424,9 @@ def draw_wiring(wire, right_edge, top_y):
         wire.rect("met3", min(x, pin_x) - 0.15, y - 0.15, max(x, pin_x) + 0.15, y + 0.15)
         wire.rect("met3", pin_x - 0.17, 0, pin_x + 0.17, y + 0.15)
         wire.drawing.pin(wire.top, "met3", Box(pin_x - 0.17, 0, pin_x + 0.17, 0.5), net)
-        PHASE_SPANS[net] = (min(x, pin_x), max(x, pin_x), y)
-    for net, (x1, x2, y) in PHASE_SPANS.items():
-        for other, (o1, o2, oy) in PHASE_SPANS.items():
+        phase_spans[net] = (min(x, pin_x), max(x, pin_x), y)
+    for net, (x1, x2, y) in phase_spans.items():
+        for other, (o1, o2, oy) in phase_spans.items():
             pin_x = PHASE_PINS[other]
             assert other == net or not (x1 - 0.5 < pin_x < x2 + 0.5 and oy > y - 0.6), \
                 f"phase line {other} drops through the track of {net}"
@@ -409,10 +439,12 @@ def draw_wiring(wire, right_edge, top_y):
         wire.via2(x, y)
         wire.rect("met3", x - 0.15, y - 0.15, x + 0.15, top_y)
         wire.drawing.pin(wire.top, "met3", Box(x - 0.15, top_y - 0.5, x + 0.15, top_y), net)
+    spans = {}
     for net in nets & set(TRACKS):
         xs = sorted([x for n, x, _ in drops if n == net] + ([TOP_PINS[net]] if net in TOP_PINS else []))
         y = track_y(net)
         x2 = right_edge if net in RIGHT_PINS else xs[-1] + 0.2
+        spans[net] = (xs[0] - 0.2, x2)
         wire.rect("met1", xs[0] - 0.2, y - TRACK_WIDTH / 2, x2, y + TRACK_WIDTH / 2)
         for (n, x, direction), span in drops.items():
             if n == net:
@@ -422,6 +454,10 @@ def draw_wiring(wire, right_edge, top_y):
             wire.via1(right_edge - 0.3, y, met1=(0.32, 0.26), met2=(0.32, 0.26))
             wire.rect("met2", right_edge - 0.6, y - 0.13, right_edge, y + 0.13)
             wire.drawing.pin(wire.top, "met2", Box(right_edge - 0.5, y - 0.13, right_edge, y + 0.13), net)
+    for net, (x1, x2) in spans.items():
+        for other, (o1, o2) in spans.items():
+            assert net == other or TRACKS[net] != TRACKS[other] or x2 + 0.3 < o1 or o2 + 0.3 < x1, \
+                f"nets {net} and {other} meet on their shared track"
     ordered = sorted(drops.items(), key=lambda item: item[0][1])
     for (net, x, _), (low, high) in ordered:
         wire.rect("met2", x - 0.1, low, x + 0.1, high)
@@ -431,10 +467,7 @@ def draw_wiring(wire, right_edge, top_y):
                 break
             assert other == net or ohigh < low - 0.5 or high < olow - 0.5, \
                 f"drops of {net} and {other} meet at x = {x}, {ox}"
-    return drops
 
-
-PHASE_SPANS = {}
 
 
 def up_to_met4(wire, x, y):
@@ -530,7 +563,7 @@ def draw_clock_generator(drawing):
     wire = Wiring(drawing, top)
     row_b_y = snap(CHANNEL_Y + (max(TRACKS.values()) + 1) * TRACK_PITCH + 0.4)
     extents = draw_rows(wire, row_b_y)
-    ends, bank, head_y = draw_bank(drawing, wire, row_b_y)
+    bank = draw_bank(drawing, wire, row_b_y)
     top_y = bank[2]
 
     # rails: row A across the block, row B's vss rail under the bank too; supply straps at the left
