@@ -483,11 +483,26 @@ def vss_stack(wire, x, y):
     wire.rect("met3", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
 
 
+def join_pad(drawing, wire, cell, trans, pad, pin_x, pin_y):
+    """A MIM's top-plate pad joined to the drop from a pin above it.
+
+    Caps of one size share one cell and so one pad, which is joined to the drop just above the
+    plate, so that no met4 lies over capm beyond the pad itself.
+    """
+    t = transformed(pad, trans)
+    plate = transformed(drawing.shapes(cell, "capm")[0], trans)
+    assert pin_y > plate.y2 and plate.x1 < pin_x < plate.x2, f"pin at {pin_x}, {pin_y} is not above its MIM"
+    up_to_met4(wire, pin_x, pin_y)
+    wire.rect("met4", pin_x - 0.3, plate.y2 + 0.05, pin_x + 0.3, pin_y)
+    wire.rect("met4", t.x1, t.y1, t.x2, plate.y2 + 0.45)
+    wire.rect("met4", min(t.x1, pin_x - 0.3), plate.y2 + 0.05, max(t.x2, pin_x + 0.3), plate.y2 + 0.45)
+
+
 def draw_capacitors(drawing, wire, row_b_y):
     top = wire.top
     # held level: four units in a row, top plates to a met4 bus below them and down to row B
     size, x0, pin_x = HELD
-    cell, plates = drawing.mim("clock_generator_held", size, size)
+    cell, plates = drawing.mim("clock_generator_held", size, size, edge="lower")
     half_w, half_h = cell.dbbox().width() / 2, cell.dbbox().height() / 2
     cy = snap(row_b_y + 35.68 - half_h)
     bus = snap(cy - half_h - 0.9)
@@ -510,14 +525,14 @@ def draw_capacitors(drawing, wire, row_b_y):
     # ramp pair below row B, bottom plates down to a met3 line to the left edge, clear of both
     plates_x = []
     for net, size, cx, pin_x in RAMPS:
-        cell, plates = drawing.mim(f"clock_generator_{net}", size, size)
+        strap = drawing.kit_mim(f"clock_generator_{net}", size, size)[1]["t"]
+        at = min(max(pin_x - cx, strap.x1 + 0.165), strap.x2 - 0.165)
+        cell, plates = drawing.mim(f"clock_generator_{net}", size, size, at=at)
         half_w, half_h = cell.dbbox().width() / 2, cell.dbbox().height() / 2
         cy = snap(row_b_y - 0.3 - half_h)
-        drawing.place(top, cell, cx, cy)
-        t = plates["t"].moved(cx, cy)
+        trans = drawing.place(top, cell, cx, cy)
         pin_y = [y for n, x, y, _ in wire.pins if n == net and x == pin_x][0]
-        up_to_met4(wire, pin_x, pin_y)
-        wire.rect("met4", pin_x - 0.3, t.y2 - 0.5, pin_x + 0.3, pin_y)
+        join_pad(drawing, wire, cell, trans, plates["t"], pin_x, pin_y)
         plates_x.append((cx - half_w, cx + half_w, cy, half_h))
     line = snap(min(cy - half_h for _, _, cy, half_h in plates_x) - 1.9)
     for left, right, cy, half_h in plates_x:
@@ -533,11 +548,8 @@ def draw_capacitors(drawing, wire, row_b_y):
         mirror = cx + half_w > WIDTH
         cy = snap(row_b_y + 0.18 - half_h)
         trans = drawing.place(top, cell, cx, cy, rotate=180 if mirror else 0, mirror_x=mirror)
-        t = transformed(plates["t"], trans)
         pin_x, pin_y = [(x, y) for n, x, y, _ in wire.pins if n == f"slow_{out}" and x > BANK_X - 1][0]
-        assert t.x1 < pin_x + 0.2 and pin_x - 0.2 < t.x2, f"tap capacitor of {out} misses its slow end"
-        up_to_met4(wire, pin_x, pin_y)
-        wire.rect("met4", pin_x - 0.3, t.y2 - 0.5, pin_x + 0.3, pin_y)
+        join_pad(drawing, wire, cell, trans, plates["t"], pin_x, pin_y)
         rail = row_b_y + (VSS_RAIL[0] + VSS_RAIL[1]) / 2
         assert all(abs(x - x_vss) > 0.6 for n, x, y, d in wire.pins if d < 0), f"vss stack of {out} meets a drop"
         vss_stack(wire, x_vss, rail)
@@ -545,13 +557,15 @@ def draw_capacitors(drawing, wire, row_b_y):
 
     # rnsf's hold capacitor over row A, bottom plate down to row A's vss rail
     size, cx, pin_x = HOLD
-    cell, plates = drawing.mim("clock_generator_hold", size, size)
+    strap = drawing.kit_mim("clock_generator_hold_strap", size, size)[1]["t"]
+    cell, plates = drawing.mim("clock_generator_hold", size, size, at=strap.x1 + 0.165)
     cy = ROW_A_Y + 3.5
     drawing.place(top, cell, cx, cy)
     t = plates["t"].moved(cx, cy)
     pin_y = [y for n, x, y, _ in wire.pins if n == "rnsf" and x == pin_x][0]
     up_to_met4(wire, pin_x, pin_y)
-    wire.rect("met4", pin_x - 0.3, pin_y - 0.3, t.x1 + 0.5, pin_y + 0.3)
+    wire.rect("met4", pin_x - 0.3, pin_y - 0.3, t.x2, pin_y + 0.3)
+    wire.rect("met4", t.x1, min(t.y1, pin_y - 0.3), t.x2, max(t.y2, pin_y + 0.3))
     rail = ROW_A_Y + (VSS_RAIL[0] + VSS_RAIL[1]) / 2
     vss_stack(wire, cx, rail)
     wire.rect("met3", cx - 0.25, rail, cx + 0.25, cy)
