@@ -131,8 +131,8 @@ cw_cmp cmp 0 {cwire}
 cw_cmpb cmp_b 0 {cwire}
 cw_valid valid 0 {cwire}
 
-* two start-up frames, then four frames measured; the clock rises first at period/2
-.tran 0.2n {6.5*period}
+* two start-up frames, then three frames measured; the clock rises first at period/2
+.tran 1n {5.5*period}
 
 .control
 set num_threads=1

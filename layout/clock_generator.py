@@ -108,8 +108,12 @@ RNSF_PASS = {
 # ("tap", its output) or a gap in um. The comparator's input pair is interdigitated ABBA
 # with dummies, its load pair mirrored with dummies; a dummy's gate, source and drain share a net.
 ROW_B = [
-    3.6,
+    4.4,
     ("tail", "p", False, 2.0, 1.0, ["vdd", "tail", "vdd"], ["pbias", "pbias"]),
+    ("stack", "p", False, 0.42, 1.0, ["vdd", "stack/1", "stack/2", "stack/3", "source"], ["pbias"] * 4),
+    ("switch_1", "n", False, 0.42, 0.15, ["held", "source", "ramp"], ["clock_b", "clock"]),
+    ("switch_3", "n", False, 0.42, 0.15, ["ramp_1a", "ramp", "vss"], ["split_b", "ramp_reset"]),
+    ("switch_2", "n", False, 0.84, 0.15, ["vss", "held", "held_clear", "vss"], ["done_30", "clock_b", "clock_10"]),
     1.7,
     ("pair", "p", True, 2.0, 2.0, ["left", "left", "tail", "right", "tail", "left", "left"],
      ["left", "ramp", "held", "held", "ramp", "left"]),
@@ -120,10 +124,6 @@ ROW_B = [
     1.7,
     ("source", "p", False, 2.0, 1.0, ["vdd", "stage"], ["pbias"]),
     ("stage_out", "inv", ("stage",), "cross", 0.42, 0.42),
-    ("stack", "p", False, 0.42, 1.0, ["vdd", "stack/1", "stack/2", "stack/3", "source"], ["pbias"] * 4),
-    ("switch_1", "n", False, 0.42, 0.15, ["held", "source", "ramp"], ["clock_b", "clock"]),
-    ("switch_2", "n", False, 0.84, 0.15, ["vss", "held", "held_clear", "vss"], ["done_30", "clock_b", "clock_10"]),
-    ("switch_3", "n", False, 0.42, 0.15, ["ramp_1a", "ramp", "vss"], ["split_b", "ramp_reset"]),
     ("tap", "clock_10"), ("tap", "clock_30"), ("tap", "split_10"), ("tap", "split_30"),
     ("tap", "done_10_b"), ("tap", "done_20_b"), ("tap", "done_30"),
 ]
@@ -153,24 +153,24 @@ cmp_b
 cmc_b
 p1e
 cmc
-done_20_b
 split_10
 split_30
-clock done_30
-done_10_b
-clock_b
 split_b
+done_b
 cross
 done
-done_b
-ramp_reset
-clock_30
+done_10_b
+clock_b
+done_20_b
+clock
+done_30
 clock_10
+ramp_reset clock_30
 pbias
-tail stage source held_clear ramp_1a slow_clock_10
-left slow_clock_30
-ramp slow_split_10
-held slow_split_30
+tail stage slow_clock_10
+source ramp_1a held_clear left slow_clock_30
+held slow_split_10
+ramp slow_split_30
 right slow_done_10_b
 slow_done_20_b
 slow_done_30
@@ -193,8 +193,8 @@ CHANNEL_Y = 18.3
 # lie below row B over the channel; each tap's capacitor (centre x, x of its bottom plate's via to
 # the vss rail) lies below the bank, under its slow end; rnsf's hold (size, centre x, pin x) lies
 # over row A. The bottom plates reach vss on met3.
-HELD = (16.3, 4.0, 68.4)
-RAMPS = [("ramp", 9.76, 62.9, 66.72), ("ramp_1a", 10.31, 76.0, 70.92)]
+HELD = (16.3, 4.0, 22.3)
+RAMPS = [("ramp", 9.76, 30.3, 30.555), ("ramp_1a", 10.31, 16.8, 18.94)]
 TAP_CAPS = {"clock_10": (109.5, 107.5), "clock_30": (126.2, 124.5), "split_10": (136.26, 137.0),
             "split_30": (150.5, 148.5), "done_10_b": (160.56, 161.0), "done_20_b": (170.66, 172.0),
             "done_30": (185.5, 183.5)}
@@ -523,6 +523,7 @@ def draw_capacitors(drawing, wire, row_b_y):
     for left, right, cy, half_h in plates_x:
         x = snap((left + right) / 2)
         wire.rect("met3", x - 0.3, line, x + 0.3, cy - half_h + 0.5)
+    x = max(snap((left + right) / 2) for left, right, _, _ in plates_x)
     wire.rect("met3", VSS_X - 0.25, line - 0.3, x + 0.3, line + 0.3)
     wire.via2(VSS_X, line)
 
