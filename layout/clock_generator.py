@@ -105,8 +105,9 @@ RNSF_PASS = {
 }
 
 # row B, left to right: (name, type, lvt, w, l, terminals, gates), a tap receiver
-# ("tap", its output) or a gap in um. The comparator's input pair is interdigitated ABBA
-# with dummies, its load pair mirrored with dummies; a dummy's gate, source and drain share a net.
+# ("tap", its output) or a gap in um. The comparator's input pair is interdigitated ABBA and its
+# load pair mirrored about their shared source, each between two dummies whose gate, source and
+# drain are on the supply, so that they load no node of the comparator.
 ROW_B = [
     4.4,
     ("tail", "p", False, 2.0, 1.0, ["vdd", "tail", "vdd"], ["pbias", "pbias"]),
@@ -115,11 +116,13 @@ ROW_B = [
     ("switch_3", "n", False, 0.42, 0.15, ["ramp_1a", "ramp", "vss"], ["split_b", "ramp_reset"]),
     ("switch_2", "n", False, 0.84, 0.15, ["vss", "held", "held_clear", "vss"], ["done_30", "clock_b", "clock_10"]),
     1.7,
-    ("pair", "p", True, 2.0, 2.0, ["left", "left", "tail", "right", "tail", "left", "left"],
-     ["left", "ramp", "held", "held", "ramp", "left"]),
+    ("pair_dummy", "p", True, 2.0, 2.0, ["vdd", "vdd"], ["vdd"]),
+    ("pair", "p", True, 2.0, 2.0, ["left", "tail", "right", "tail", "left"], ["ramp", "held", "held", "ramp"]),
+    ("pair_dummy", "p", True, 2.0, 2.0, ["vdd", "vdd"], ["vdd"]),
     1.7,
-    ("load", "n", True, 0.84, 4.0, ["left", "left", "vss", "right", "right"], ["left", "left", "left", "right"]),
-    0.0,
+    ("load_dummy", "n", True, 0.84, 4.0, ["vss", "vss"], ["vss"]),
+    ("load", "n", True, 0.84, 4.0, ["left", "vss", "right"], ["left", "left"]),
+    ("load_dummy", "n", True, 0.84, 4.0, ["vss", "vss"], ["vss"]),
     ("gain", "n", True, 0.42, 2.0, ["vss", "stage"], ["right"]),
     1.7,
     ("source", "p", False, 2.0, 1.0, ["vdd", "stage"], ["pbias"]),
@@ -194,14 +197,14 @@ CHANNEL_Y = 18.3
 # the vss rail) lies below the bank, under its slow end; rnsf's hold (size, centre x, pin x) lies
 # over row A. The bottom plates reach vss on met3.
 HELD = (16.3, 4.0, 22.3)
-RAMPS = [("ramp", 9.76, 30.3, 30.555), ("ramp_1a", 10.31, 16.8, 18.94)]
+RAMPS = [("ramp", 9.76, 31.0, 31.395), ("ramp_1a", 10.31, 16.8, 18.94)]
 TAP_CAPS = {"clock_10": (109.5, 107.5), "clock_30": (126.2, 124.5), "split_10": (136.26, 137.0),
             "split_30": (150.5, 148.5), "done_10_b": (160.56, 161.0), "done_20_b": (170.66, 172.0),
             "done_30": (185.5, 183.5)}
 HOLD = (4.9, 47.5, 42.26)
 MIM_TAP = 7.0
 VSS_X, VDD_X = 0.45, 1.45                 # supply straps on met2 at the left edge
-TOP_PINS = {"clk": 88.0, "rnsf_en": 89.5, "pbias": 91.0}
+TOP_PINS = {"clk": 95.0, "rnsf_en": 96.5, "pbias": 98.0}
 
 
 class Wiring:
@@ -297,7 +300,11 @@ def draw_strip(wire, y0, kind, x, w, l, terminals, gates, lvt, direction, contac
             wire.rect("licon", gx - 0.085, y - 0.085, gx + 0.085, y + 0.085)
             wire.rect("npc", gx - 0.185, y - 0.185, gx + 0.185, y + 0.185)
             wire.rect("li", gx - 0.085, y - 0.17, gx + 0.085, y + 0.17)
-            wire.pin(net, gx, y, direction)
+            if net in ("vss", "vdd"):            # a dummy's gate, on li to its rail's tap
+                rail = y0 + sum(VDD_RAIL if p else VSS_RAIL) / 2
+                wire.rect("li", gx - 0.085, min(y, rail), gx + 0.085, max(y, rail))
+            else:
+                wire.pin(net, gx, y, direction)
     return left, right
 
 
