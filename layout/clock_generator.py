@@ -5,10 +5,11 @@ Floorplan, bottom to top: row A of logic gates with the phase-line drivers at th
 the phase channel, where each phase line runs on met3 from its driver's output to its pin's
 x and drops to the bottom edge; the main channel, one met1 track per net with met2 drops to
 every pin; row B of the timer's analog devices and the tap receivers, beside the bank of tap
-resistors; the MIM capacitors over row B and the bank. Rows share one template: vss rail,
-NMOS diffusion, gate contacts, PMOS diffusion, vdd rail. A gate's poly serves its NMOS and
-PMOS, every terminal is a contact column and each pin is a via stack to met2, so wiring is
-only drops and tracks. Row A's drops rise to the channel and row B's fall to it.
+resistors; the MIM capacitors above and below row B, under the bank and over row A, clear of
+every met3 line. Rows share one template: vss rail, NMOS diffusion, gate contacts, PMOS
+diffusion, vdd rail. A gate's poly serves its NMOS and PMOS, every terminal is a contact column
+and each pin is a via stack to met2, so wiring is only drops and tracks. Row A's drops rise to
+the channel and row B's fall to it.
 """
 
 from drawing import Box, build, snap, transformed
