@@ -843,6 +843,88 @@ phase-1 lengths move by up to 10 ns from frame to frame after the tenth clock (a
 403 ns, reset 208 to 218 ns, phase 2 1327 to 1339 ns), which is the testbenches' maximum time
 step. We have not traced the step to them.
 
+Macro layout
+------------
+
+``layout/springmass.py`` reads the five drawn blocks from ``build/gds`` and places them into the
+top cell ``springmass``, 468.0 x 220.6 um. Every wire between the blocks is written out in the
+script. The RNSF network sits at the origin with the clock generator directly above it, so that
+each of the 19 phase lines drops straight down on met3 from the clock generator's bottom edge to
+the network's top edge. The amplifier sits right of the network behind a 12 um channel, the CMFB
+right of the amplifier, and the bias tree, mirrored so that its pins face down, in the space
+above the amplifier. Two met3 rings, vss outside and vdd inside, run round the macro, and every
+block's rails are strapped to the nearest side.
+
+======================  ==================================================  ===========
+Edge                    Ports                                               Layer
+======================  ==================================================  ===========
+left                    inp, inn                                            met4
+left                    rotor, vref, vrstp, vrstn                           met2
+left                    vss (outer ring), vdd (inner ring)                  met3
+top                     clk, rnsf_en, ibias                                 met4
+right                   outp, outn, valid                                   met2
+======================  ==================================================  ===========
+
+The channel between the RNSF network and the amplifier is where the gate pair meets the
+first-stage and output pairs, and coupling from a gate to an output acts as about 1.74 times its
+value in CI. The first-stage and output pairs therefore run as met1 horizontals and met2
+verticals under a met3 plane on vss, and the gate pair runs on met4 above that plane. Each gate
+drops to the amplifier's met2 pin through one hole in the plane, right of a met2 vss line that
+separates the drops from the other pairs. The amplifier's gates enter in the order gatep below
+gaten while the network's leave with gatep on top, so gatep turns down first and the two drops
+pass each other without crossing.
+
+The amplifier's right edge is joined to the CMFB's left edge by met2 horizontals and met3
+verticals, ordered so that no stub crosses another net. The outputs continue down past the CMFB
+to the right edge. vcmo leaves the bias tree along the amplifier's top, comes down the right side
+to the CMFB and returns along the bottom to the network, and pbias drops straight onto the
+amplifier's pbias bar and climbs beside the clock generator to its top-edge pin. The clock
+generator's five right-edge pins sit at a 0.42 um pitch, so they fan out as a staircase to rows
+1 um apart before they run right.
+
+How the levels are listed
+   signoff/springmass.toml lists the five blocks and the macro, each with its layout. A listed
+   parent's extraction is flat, so every testbench that instantiates springmass (gain, settling,
+   rejection, startup, convert and the running half of the loop and noise testbenches) gets the
+   whole macro with its wiring. A listed parent without a layout would hide its children's
+   layouts: a gain run at tt with springmass listed as a schematic read 29.47 mV/fF, the
+   schematic figure, while the extracted macro reads 29.35. The loop and noise testbenches break
+   the loops at the gates and cmctl, which the macro's extraction joins, so their held half
+   instantiates a split core (``springmass_core`` in the bench fixture) that wires the blocks as
+   the macro does and gets each block's own extraction, without the few fF of the channel. The
+   model's block testbenches instantiate the RNSF network and the amplifier alone and get their
+   own extractions too. ``signoff extract signoff/macro.toml springmass`` matched the macro's
+   flat extraction against its schematic with the children's subcircuits taken from the other
+   listed cells. The macro's configuration lists the blocks for that reason.
+
+Timer nodes named by their flat names
+   The first gain run on the macro failed with "IC on non-existent node xbench.xdut.xclock.held",
+   because the testbenches start the timer's held level and ramp empty with an ``.ic`` that names
+   them through the hierarchy, and the macro's flat extraction calls them xclock_held and
+   xclock_ramp. The testbenches now use the flat names, so they need the drawn macro. A layout
+   fault that keeps the macro's LVS match keeps those names: the CNC half-width fault ran at
+   every corner on the macro and read 6.13 to 6.52 dB of rejection.
+
+The figures below come from ``make test`` at commit a1d3f86 (the macro's configuration, its
+extraction at tt), on the extracted macro.
+
+==========================================  =================================================
+Extracted coupling, macro as a whole        Value
+==========================================  =================================================
+gatep to outp, gaten to outn                0.0022 fF, 0.0024 fF
+gaten to outp, gatep to outn                0.0040 fF, none
+gatep to gaten                              9.05 fF, of which about 0.3 fF in the channel
+gate to vss, per side                       24.7 fF, 27.9 fF
+inp to cip, inn to cin                      0.285 fF each, inside the RNSF network
+==========================================  =================================================
+
+At its 1.74 weight the channel's gate-to-output coupling is under 0.01 fF of CI per side, so the
+summing node's coupling to its own output stays at 0.29 fF against the 0.3 fF budget. The macro's
+gain row read 29.32, 25.58 and 33.87 mV/fF at tt, slow and fast. With the amplifier, CMFB and
+RNSF network extracted, the wires between them as estimated capacitors and the clock generator and
+bias tree as schematics (runs of commit aae6ebd) it was 29.33, 25.58 and 33.87, so the drawn
+channel moves the gain by less than the testbench resolves.
+
 Crossings
 ---------
 

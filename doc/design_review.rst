@@ -177,6 +177,29 @@ the stability testbench in the phase-1a state.
      - Severity
      - Fix
      - Covered by
+   * - R10. Coupling from a gate wire to an output wire costs about 1.74 times its value in CI,
+       and the wires where it arises were not drawn. A gain run at tt with 1 fF from each gate
+       wire to its own output read 28.18 mV/fF against 29.48, and 24.67 at slow.
+     - serious
+     - The five blocks and every wire between them are drawn into the macro. In the channel the
+       first-stage and output pairs run on met1 and met2 under a met3 vss plane and the gate
+       pair runs on met4 above it, with a met2 vss line between the gate drops and the other
+       pairs. Every row that instantiates the converter simulates the macro's flat extraction.
+     - macro configuration (DRC, LVS and gain at every corner on the macro extracted as a whole:
+       29.32, 25.58 and 33.87 mV/fF), extracted gate-to-output coupling 0.002 to 0.004 fF
+       (``make test`` at commit a1d3f86, design notes, section Macro layout)
+   * - R11. The README's first command failed on a fresh clone, because ``make typical``
+       simulated the drawn blocks without drawing them.
+     - serious
+     - ``make typical`` depends on ``make layout``, which draws every block and the macro.
+     - ``make typical`` on a clean clone with an empty HOME (time in the README)
+   * - One layout script of 1,209 lines held three blocks, with two more blocks and the macro to
+       come.
+     - minor
+     - Each block has its own script in ``layout/``, the macro has its own, and the shared
+       drawing helpers sit in ``layout/drawing.py``. The split was checked by an XOR of the
+       three blocks' GDS before and after, which found no difference.
+     - block configurations (SIGNOFF PASS each in ``make test`` at commit a1d3f86)
    * - The first-stage common-mode loop was held to 45 degrees in the third-phase state only. In
        the phase-1a state it had 68.3 degrees at tt and 64.9 at fast, and no row covered it.
      - minor
