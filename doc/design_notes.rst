@@ -843,6 +843,104 @@ phase-1 lengths move by up to 10 ns from frame to frame after the tenth clock (a
 403 ns, reset 208 to 218 ns, phase 2 1327 to 1339 ns), which is the testbenches' maximum time
 step. We have not traced the step to them.
 
+Clock generator layout
+----------------------
+
+``layout/clock_generator.py`` draws the clock generator as one block of 190.0 x 69.6 um, whose x
+origin is shared with the RNSF network below it. It has two rows of one template: vss rail, NMOS,
+gate contacts, PMOS and vdd rail. Each gate's poly serves its NMOS and its PMOS, every terminal is
+a contact column and every pin a via stack to met2, so all the wiring is met2 drops onto one met1
+track per net in a channel between the rows. Row A, along the bottom edge, holds the logic and
+the phase-line drivers. Each driver output climbs to its own met3 track, runs to its pin's x and
+drops to the bottom edge exactly where the RNSF network takes the line. Row B holds the timer.
+The comparator's input pair is interdigitated ABBA and its NMOS loads are mirrored about their
+shared source, each flanked by dummies whose terminals sit on the supply so that they load no
+comparator node. The current-source stack and the ramp switches sit beside the pair, which keeps
+the ramp and held nets short. The tap resistors are 30 um kit segments in series in one bank, and
+the capacitors are kit MIMs, the held level as four 16.3 um units. Tables in the script name each
+gate's input nets, each net's track and each phase line's track, and the script checks that no
+two drops or met3 lines meet.
+
+==========  ===========================================================  =======
+Edge        Ports                                                        Layer
+==========  ===========================================================  =======
+bottom      the 19 phase lines, at the RNSF network's x positions        met3
+right       valid, cmp, cmp_b, cmc_b, cmc, at a 0.42 um pitch            met2
+top         clk, rnsf_en, pbias                                          met3
+rails       vss and vdd across the full width, labelled at the left      met1
+==========  ===========================================================  =======
+
+Two schematic changes follow the drawing. The held capacitor of 32.6 um is four units of 16.3 um,
+because the kit's MIM generator stops at 30 um and LVS matches MIMs by size. The input pair, the
+tail and the tap resistors are drawn as fingers and segments, which LVS merges, so their schematic
+lines are unchanged.
+
+The block's own testbench drives the clock generator at 250 kHz through a kit buffer, takes pbias
+from a bench PMOS diode pair and loads every phase line with the switch gates that it drives in
+the RNSF network and the CMFB, plus 116 um of wire at 0.09 fF/um. Its row is the shortest gap at
+mid-supply over 12 pairs of lines that must never be on together (a switch counts as on while its
+NMOS line is high or its ``_b`` line is low), at least 10 ns. The converter needs about 5 ns
+between one switch opening and another closing on the same node, and 10 ns is half of the 20 ns
+that the phase table puts between phases, so a tap that loses half its delay fails here first.
+The CMFB overlap fault (cmc from p13) is caught there at every corner, at about -1970 ns.
+
+===================================================  ========  ========  ========
+Shortest gap (ns)                                    tt        slow      fast
+===================================================  ========  ========  ========
+extracted (``make test`` at commit a1d3f86)          21.23     27.93     16.53
+schematic, same testbench (commit 6e663d9)           16.56     20.53     13.03
+===================================================  ========  ========  ========
+
+The extracted block runs slower than its schematic
+   At tt the 10 ns tap gives about 15.7 ns and the 30 ns tap about 41 ns, the split comes at about
+   454 ns instead of 431 and p2 rises at 746 ns instead of 682, so phase 2 is about 60 ns shorter.
+   The drawn resistor simulates with the kit's fixed-width model, about 1.11 kOhm/um plus 590 Ohm a
+   segment, where the schematic's generic model gives about 0.97 kOhm/um, and each tap's slow node
+   carries 17 to 29 fF of wiring on its 100 fF capacitor. Every gap grows, so the non-overlap only
+   gains margin. The comparator is still about 14 ns slower than its schematic, which its inner
+   wiring explains in part.
+
+The comparator ran twice as slow after the first extraction
+   Its dummies were tied to its inner nodes and added about 90 fF of gate. They now sit on
+   separate diffusions tied to the supply.
+
+Drops between the rows met
+   A rising drop from row A could sit beside a falling drop from row B. The tracks are ordered in
+   zones (row A only, both rows, row B only), and the script asserts that no drops meet.
+
+Bias tree layout
+----------------
+
+``layout/bias_tree.py`` draws the bias tree as one block of 181.4 x 28.0 um. The ibias mirror is
+one row on the vss rail: a dummy, the input diode, two output units, the second input diode and
+another dummy (ABBA with a dummy at each end), each unit w = 2, l = 2 with one finger, every dummy
+with its terminals on its own tap. The two pbias units hang from the vdd rail side by side between
+two dummies under one n-well. The vcmo divider is 16 segments of 20 um at a 1.48 um pitch, the legs
+alternating ABABABAB BABABABA so that both have the same centroid, with a dummy segment on vss at
+each end. The five 22.21 um vcmo MIMs follow in a row, their top plates joined on a met4 bus.
+
+==========  ====================================================  =======
+Edge        Ports                                                 Layer
+==========  ====================================================  =======
+top         pbias, vcmo                                           met3
+left        ibias                                                 met2
+rails       vss (bottom) and vdd (top), across the full width     met1
+==========  ====================================================  =======
+
+The macro places the block mirrored, so that pbias and vcmo face the amplifier's top edge. The
+divider's legs became eight series segments each in the schematic, so that they could be
+interleaved, and the segments are named sky130_fd_pr__res_high_po_0p35 as Magic extracts them.
+That model gives about 183 kOhm a leg where the generic one gave about 155 kOhm, so about 4.9 uA
+now flows through the divider.
+
+The block's own testbench feeds 5 uA with 10 MOhm in parallel into ibias, loads pbias with every
+PMOS source that it feeds in the amplifier and the clock generator and vcmo with a 14 nA sink (one
+side's bottom-plate charge per frame, as if the two sides did not cancel). Its row holds vcmo
+within 20 mV of vdd/2. At 1.71 V the +-0.47 V swing already comes within 0.39 V of either rail,
+and 20 mV is 5 % of that room. It read -1.17, -1.26 and -1.06 mV at tt, slow and fast (``make
+test`` at commit a1d3f86, extracted). A mismatch run of 30 samples at tt on the extracted block,
+outside the configuration, gave -5.03 to +2.24 mV.
+
 Macro layout
 ------------
 
