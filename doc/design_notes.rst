@@ -112,8 +112,8 @@ Startup row missed at 53 mV
 Startup over mismatch missed at 15.3 mV
    The nominal start-up figure is almost all static offset (-5.4 to -5.7 mV over clocks 10 to
    20 at tt), so an own row holds the same figure to the same 10 mV over the rejection row's
-   eight fixed-seed mismatch samples. Its first run missed in two samples, and the row stands in
-   the pending list until the offset is traced. Four samples also wander by about 4 mV from frame
+   eight fixed-seed mismatch samples. Its first run missed in two samples. Four samples also
+   wander by about 4 mV from frame
    to frame, where the nominal run holds within 0.3 mV. The figures are from ``signoff sim
    signoff/springmass.toml startup --corner tt --samples 8`` at commit d8acdfe, on the extracted
    core with the clock generator and bias tree as schematics.
@@ -140,6 +140,15 @@ Startup over mismatch missed at 15.3 mV
    again outside (11.5 and 16.6 mV) and means within 1.8 mV of the first run. Its nine runs took
    24.9 min of CPU and 8 min 45 s with three at a time. The nominal run itself then showed the
    wander too (see MIM top plates).
+
+   On the drawn macro the row is met. In ``make test`` at commit a1d3f86 the eight samples read
+   5.49, 5.97, 3.23, 7.15, 2.88, 6.20, 4.40 and 4.38 mV, and the locked row read 3.52, 4.61 and
+   3.21 mV at tt, slow and fast. The schematic overstated the mismatch. An instance with m fingers
+   gets one mismatch draw for all of them, so the main second stage (m = 15) drew like a single
+   finger, while the extracted netlist holds every finger as its own device and averages them. The
+   replica's two fingers against the main stage's fifteen are still the largest term, and the
+   nominal offset also moved, from -5.6 to about -3.5 mV, with the extracted clock generator and
+   the bias tree's new divider. We have not separated those two.
 
 Rejection read 12.9 dB with 49 dB available
    The measure kept a frame in which the ramp timer and the mode latch were still starting up, so

@@ -211,10 +211,11 @@ the stability testbench in the phase-1a state.
        covered it.
      - minor
      - An own row holds the same figure to the same 10 mV over the rejection row's eight
-       fixed-seed mismatch samples at tt. Two samples miss it (10.3 and 15.3 mV), so the row
-       stands in the pending list and the converter is open until the offset is traced.
-     - startup_mismatch row (run of commit d8acdfe, extracted core, eight samples from 1.2 to
-       15.3 mV, and 1.3 to 16.6 mV at commit c5ac391)
+       fixed-seed mismatch samples at tt. On the core with the clock generator and bias tree as
+       schematics two samples missed it (10.3 and 15.3 mV at commit d8acdfe), because a
+       schematic instance of m fingers takes one mismatch draw. On the drawn macro it is met.
+     - startup_mismatch row on the extracted macro, 2.9 to 7.2 mV (``make test`` at commit
+       a1d3f86)
    * - Magic's met4-over-met3 plate capacitance was trimmed on CI, CNI and CNC as an artefact
        but kept on the Miller capacitors (+37.6 fF per side, +4.4 %) and the other MIMs.
      - minor
