@@ -425,7 +425,7 @@ First-stage common-mode loop, gain at 0.1 Hz (dB)    23.0    23.0    21.8
 CMFB layout
 -----------
 
-The CMFB is drawn by ``draw_cmfb`` in the layout script. Side p lies left of a vertical axis and
+The CMFB is drawn by ``draw_cmfb`` in ``layout/cmfb.py``. Side p lies left of a vertical axis and
 side n is its exact mirror image, because every device, capacitor and wire of side n is drawn
 from side p's coordinates with x negated. Each side has its four transmission gates in two rows.
 The NMOS row stands on the vss bar and the PMOS row is flipped above it, with its taps under the
@@ -539,7 +539,7 @@ A single refresh read 0.758 on the schematic
 RNSF network layout
 -------------------
 
-The network is drawn by ``draw_rnsf_network`` in the layout script as one block of 188 x 76 um,
+The network is drawn by ``draw_rnsf_network`` in ``layout/rnsf_network.py`` as one block of 188 x 76 um,
 mirrored about its horizontal centre line with side p above and side n below. From left to right
 it holds the reset and autozero switches of the summing nodes with the rotor and CCM drives between
 them, the two CCM plates, COSA as a 4 x 2 array (side p in the upper row), the plate-b switches of

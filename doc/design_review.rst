@@ -192,7 +192,8 @@ the stability testbench in the phase-1a state.
        simulated the drawn blocks without drawing them.
      - serious
      - ``make typical`` depends on ``make layout``, which draws every block and the macro.
-     - ``make typical`` on a clean clone with an empty HOME (time in the README)
+     - ``make typical`` on a clean clone of commit 5bbc36c with an empty HOME: the whole
+       converter at tt, 29.31 mV/fF and 303 uW, in 2 min 29 s
    * - One layout script of 1,209 lines held three blocks, with two more blocks and the macro to
        come.
      - minor
