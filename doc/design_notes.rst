@@ -1002,7 +1002,12 @@ How the levels are listed
    model's block testbenches instantiate the RNSF network and the amplifier alone and get their
    own extractions too. ``signoff extract signoff/macro.toml springmass`` matched the macro's
    flat extraction against its schematic with the children's subcircuits taken from the other
-   listed cells. The macro's configuration lists the blocks for that reason.
+   listed cells. The macro's configuration lists the blocks for that reason. In ``make test`` at
+   commit a1d3f86 the cell netlist that signoff handed each testbench held the macro's flat
+   extraction alone for gain, and the macro plus the extracted bias tree, amplifier, CMFB and RNSF
+   network for stability, so the loops were still broken at the gates and cmctl. The noise and
+   model commands received all six extractions, and their block decks instantiate the amplifier
+   and the RNSF network by name.
 
 Timer nodes named by their flat names
    The first gain run on the macro failed with "IC on non-existent node xbench.xdut.xclock.held",
