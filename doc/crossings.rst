@@ -85,12 +85,15 @@ at the typical corner, so they are left out.
 Results
 -------
 
-Every figure below is from the schematic netlists with estimated wire loads, because the
-configuration lists no layout. The noise floor is an estimate from ``.noise`` in the held phase
-states, the kT/C of the sampled nodes and the rejection measured in the bench's own run, because
-ngspice has no periodic noise analysis. The table is from ``make crossings`` at commit f6e89f8,
-after the mends described below, which ended in ``SIGNOFF PASS`` with every row met and took
-33 min 51 s of wall time on four cores.
+Every figure below is from the drawn macro, extracted flat by Magic (capacitance only), with the
+loop and noise testbenches' split core on the extracted blocks, as in sign-off. Only the
+testbench's kit clock buffer and sampler inverter come from their SPICE netlists, so signoff
+labels the rows as met on the schematic. The noise floor is an estimate from ``.noise`` in the
+held phase states, the kT/C of the sampled nodes and the rejection measured in the bench's own
+run, because ngspice has no periodic noise analysis. The table is from ``signoff run
+sweeps/crossings.toml -j 6`` at commit 5bbc36c, which ended in ``SIGNOFF PASS`` with every row met
+at every crossing and took 46 min 30 s of wall time and 268 min of CPU, with two more simulations
+of other work running on the same 8 cores.
 
 .. list-table::
    :header-rows: 1
@@ -109,183 +112,187 @@ after the mends described below, which ended in ``SIGNOFF PASS`` with every row 
      - ff_rchigh_hot_1v89
    * - Conversion gain, -20 to +20 fF (mV/fF)
      - 25 to 35
-     - 25.70
-     - 25.71
-     - 34.07
-     - 34.14
-     - 34.08
-     - 25.71
-     - 25.66
-     - 25.72
-     - 25.68
+     - 25.58
+     - 25.59
+     - 33.85
+     - 33.92
+     - 33.86
+     - 25.58
+     - 25.55
+     - 25.59
+     - 25.56
    * - Whole converter at +-32 fF, RNSF on (mV/fF)
      - 25 to 35
-     - 25.70
-     - 25.72
-     - 34.00
-     - 34.12
-     - 34.02
-     - 25.70
-     - 25.64
-     - 25.72
-     - 25.67
+     - 25.57
+     - 25.60
+     - 33.77
+     - 33.89
+     - 33.79
+     - 25.58
+     - 25.52
+     - 25.60
+     - 25.55
    * - Settling against phases four times longer (%)
      - at most 0.1
-     - 0.0032
-     - 0.0058
-     - 0.0143
-     - 0.0102
-     - 0.0172
-     - 0.0013
-     - 0.0171
-     - 0.0075
-     - 0.0124
+     - 0.0069
+     - 0.0103
+     - 0.0227
+     - 0.0066
+     - 0.0142
+     - 0.0217
+     - 0.0028
+     - 0.0082
+     - 0.0137
    * - Type-A rejection (dB)
      - at least 18 (stretch 26)
-     - 54.8
-     - 52.3
-     - 46.6
-     - 51.7
-     - 48.1
-     - 54.1
-     - 49.1
-     - 51.8
-     - 49.3
+     - 49.6
+     - 48.0
+     - 43.0
+     - 46.8
+     - 44.4
+     - 47.3
+     - 45.6
+     - 47.6
+     - 46.3
    * - Phase margin, differential loop, phase 3 (deg)
      - at least 55
-     - 88.6
-     - 88.8
-     - 87.6
-     - 87.7
-     - 86.1
-     - 90.2
-     - 88.2
-     - 90.4
-     - 88.2
+     - 88.3
+     - 88.5
+     - 87.5
+     - 87.5
+     - 86.2
+     - 89.8
+     - 88.0
+     - 89.9
+     - 88.0
    * - Phase margin, common-mode loop, phase 3 (deg)
      - at least 45
-     - 86.9
-     - 86.3
-     - 86.3
-     - 85.8
-     - 87.2
-     - 86.1
-     - 87.1
-     - 86.0
-     - 87.0
+     - 89.5
+     - 88.9
+     - 89.8
+     - 89.3
+     - 90.9
+     - 88.7
+     - 89.8
+     - 88.5
+     - 89.6
    * - Phase margin, offset-sampling loop, phase 1a (deg)
      - at least 45
-     - 78.9
-     - 90.9
-     - 89.5
-     - 70.0
-     - 78.5
-     - 92.5
-     - 95.2
-     - 98.5
-     - 99.8
+     - 76.7
+     - 88.5
+     - 87.6
+     - 68.3
+     - 76.7
+     - 90.3
+     - 93.3
+     - 96.3
+     - 97.8
    * - Phase margin, noise-integration loop, phase 2 (deg)
      - at least 45
-     - 91.2
-     - 91.7
-     - 89.5
-     - 89.5
-     - 88.0
-     - 92.9
-     - 90.9
-     - 93.1
-     - 91.0
+     - 90.6
+     - 91.1
+     - 89.2
+     - 89.1
+     - 87.7
+     - 92.3
+     - 90.4
+     - 92.5
+     - 90.5
    * - Phase margin, first-stage common-mode loop (deg)
      - at least 45 (own row)
-     - 89.5
-     - 91.0
-     - 91.3
-     - 87.6
-     - 91.2
+     - 88.4
+     - 89.7
+     - 89.6
+     - 86.1
+     - 90.0
+     - 90.5
      - 91.9
-     - 93.3
-     - 92.3
-     - 93.5
+     - 90.9
+     - 92.1
    * - Gain margin, first-stage common-mode loop (dB)
      - at least 10 (own row)
-     - 23.9
-     - 22.3
-     - 22.9
-     - 24.3
-     - 21.9
-     - 21.9
+     - 24.1
+     - 22.7
+     - 23.2
+     - 24.6
      - 22.4
-     - 21.4
-     - 22.1
+     - 22.3
+     - 22.8
+     - 21.8
+     - 22.5
    * - Phase margin, vbcm servo (deg)
      - at least 45 (own row)
-     - 77.7
-     - 78.1
-     - 62.7
-     - 67.9
-     - 50.8
-     - 86.1
-     - 72.3
-     - 86.4
-     - 72.6
+     - 76.7
+     - 77.0
+     - 61.4
+     - 66.6
+     - 49.5
+     - 85.0
+     - 71.2
+     - 85.3
+     - 71.5
    * - Gain margin, vbcm servo (dB)
      - at least 10 (own row)
-     - 16.2
-     - 17.0
-     - 16.0
-     - 17.7
-     - 17.0
-     - 16.0
-     - 15.0
-     - 16.0
-     - 14.9
+     - 17.4
+     - 18.4
+     - 17.6
+     - 18.6
+     - 18.7
+     - 17.4
+     - 16.6
+     - 17.5
+     - 16.6
    * - Output common mode, clocks 10 to 20 after power-up (mV)
      - at most 10
-     - 4.5
-     - 2.3
-     - 3.8
-     - 8.5
+     - 4.6
      - 7.6
+     - 0.2
+     - 3.7
+     - 1.7
+     - 6.9
      - 3.5
-     - 1.1
-     - 2.6
-     - 2.1
+     - 6.0
+     - 1.4
    * - Noise floor, estimate (aF/rtHz)
      - at most 0.25 (stretch 0.15)
-     - 0.205
-     - 0.201
-     - 0.226
-     - 0.196
-     - 0.217
-     - 0.212
+     - 0.206
+     - 0.203
+     - 0.229
+     - 0.199
+     - 0.219
+     - 0.213
+     - 0.237
+     - 0.211
      - 0.235
-     - 0.209
-     - 0.234
    * - Open-loop gain lost with the gates 160 mV low (dB)
      - at most 3 (own row)
-     - 0.42
-     - 0.42
-     - 1.73
-     - 0.40
-     - 0.57
-     - 0.70
-     - 1.84
-     - 0.65
-     - 1.46
+     - 0.38
+     - 0.37
+     - 1.53
+     - 0.35
+     - 0.50
+     - 0.61
+     - 1.63
+     - 0.56
+     - 1.28
 
 The gain is set by the capacitors and hardly moves with the transistors. High capacitors give
-25.66 to 25.72 mV/fF and low ones 34.07 to 34.14 mV/fF, so fast transistors behind high
-capacitors (25.66 mV/fF at ff_rchigh_hot_1v71) are the low end of the range. The rows with the
-least room are the vbcm servo's phase margin (50.8 degrees at ss_rclow_hot), the output common
-mode after power-up (8.5 mV at ss_rclow_cold) and the noise floor (0.235 aF/rtHz at
-ff_rchigh_hot_1v71). The noise stretch goal of 0.15 aF/rtHz is missed at every crossing, as it is
-at the locked corners, and the rejection stretch goal of 26 dB is met at every crossing.
+25.55 to 25.59 mV/fF and low ones 33.85 to 33.92 mV/fF, so fast transistors behind high
+capacitors (25.55 mV/fF at ff_rchigh_hot_1v71) are the low end of the range, 2.2 % above the
+limit. The rows with the least room are the vbcm servo's phase margin (49.5 degrees at
+ss_rclow_hot), the output common mode after power-up (7.6 mV at ss_cold_1v89) and the noise
+floor (0.237 aF/rtHz at ff_rchigh_hot_1v71). The noise stretch goal of 0.15 aF/rtHz is missed at
+every crossing, as it is at the locked corners, and the rejection stretch goal of 26 dB is met at
+every crossing. Against the schematic run of commit f6e89f8 the gain is about 0.1 mV/fF lower
+behind high capacitors and 0.2 mV/fF lower behind low ones, and the servo's margin is about
+1 degree lower.
 
 Misses of the earlier runs and their mends
 ------------------------------------------
 
-The first run (commit 16f76a6, noise from commit eda4469) missed settling at four crossings and
-rejection at one. The second run (commit 8bd1966, after the testbench mends) missed rejection and
+The run on the drawn macro missed nothing. The misses below are those of the earlier runs on the
+schematics. The first run (commit 16f76a6, noise from commit eda4469) missed settling at four
+crossings and rejection at one. The second run (commit 8bd1966, after the testbench mends) missed rejection and
 noise at ff_rchigh_hot_1v71 and the vbcm servo's phase margin at ss_rclow_hot. The design notes
 give each cause and fix in their section on the crossings.
 
@@ -322,12 +329,11 @@ give each cause and fix in their section on the crossings.
 Not run
 -------
 
-* The mismatch run of the rejection at the crossings, and power, which the specification sets at
-  typical.
-* The extracted layouts of the drawn blocks. Sign-off judges those at the locked corners.
+* The mismatch runs of the rejection and the start-up at the crossings, and power, which the
+  specification sets at typical.
+* The first-stage common-mode loop in the phase-1a state, whose own rows were added to sign-off
+  after the crossings configuration was written. The stability testbench prints it, but the
+  crossings configuration has no row for it.
 * Typical transistors at the ends of the ranges, temperatures inside the range, and slow
   transistors with low resistors and capacitors at 1.89 V.
-* The real-number model, which is not built yet.
-* The crossings with the hold capacitor on the rnsf_en latch node, which was added after the
-  sign-off run of commit 85ebb6b (see the design notes). The table above is from commit f6e89f8,
-  before it.
+* The real-number model, whose agreement row is set at the three locked corners.
