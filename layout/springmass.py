@@ -5,7 +5,7 @@ import sys
 
 import klayout.db as db
 
-from drawing import GDS, Box, Drawing, build
+from drawing import GDS, Box, build
 
 # block origins (um); the bias tree is mirrored about x so that its pins face the amplifier
 PLACES = {
@@ -41,7 +41,7 @@ VCMO_ROW = -88.0
 VCMO_TOP_ROW = 4.5
 IBIAS_X, PBIAS_X = 202.5, 203.5
 
-# supply rings on met3, vss outside: (outer edge, width); vdd sits one gap inside
+# supply rings on met3, vss outside and vdd one gap inside; the macro's edges
 RING_WIDTH, RING_GAP = 3.0, 1.0
 LEFT, RIGHT, BOTTOM = -12.0, 456.0, -100.0
 TOP_MARGIN = 11.0
@@ -236,7 +236,7 @@ def draw_bias_lines(drawing, top, pins, ceiling):
         sys.exit(f"springmass: the RNSF network's vcmo pin is on {network_metal}, met2 expected")
 
 
-def ring_sides(outer, inset, top_edge):
+def ring_sides(inset, top_edge):
     """The four sides of a ring inset from the macro's edge."""
     x1, y1, x2, y2 = LEFT + inset, BOTTOM + inset, RIGHT - inset, top_edge - inset
     w = RING_WIDTH
@@ -246,8 +246,8 @@ def ring_sides(outer, inset, top_edge):
 
 def draw_supplies(drawing, top, pins, top_edge):
     """vss and vdd rings on met3, and the straps from each block's rails."""
-    rings = {"vss": ring_sides(True, 0.0, top_edge),
-             "vdd": ring_sides(False, RING_WIDTH + RING_GAP, top_edge)}
+    rings = {"vss": ring_sides(0.0, top_edge),
+             "vdd": ring_sides(RING_WIDTH + RING_GAP, top_edge)}
     for net, sides in rings.items():
         for box in sides.values():
             drawing.rect(top, "met3", box)
@@ -268,7 +268,7 @@ def draw_supplies(drawing, top, pins, top_edge):
                         ("cmfb", "right")):
         for net in ("vss", "vdd"):
             for metal, box in pins[block][net]:
-                strap(net, metal, box if side == "left" else box, side)
+                strap(net, metal, box, side)
 
     # the RNSF network's lower bars and the amplifier's rails
     for y, net in ((-32.3, "vss"), (-33.9, "vdd")):
