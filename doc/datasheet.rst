@@ -10,17 +10,17 @@ phase, while the sensor drive is idle, and subtract it in the third phase throug
 capacitor. This is reset noise sampling feedforward (RNSF), and it can be turned off with a pin.
 
 =======================================================  ==============================
-Key figure (typical corner, extracted core)              Value
+Key figure (typical corner, extracted macro)             Value
 =======================================================  ==============================
-Conversion gain                                          29.35 mV/fF
+Conversion gain                                          29.32 mV/fF
 Input range                                              +-32 fF per side (+-8 g)
-Noise floor, estimate, RNSF on                           0.213 aF/rtHz
-Type-A rejection by RNSF                                 47.5 dB
-Power at 1.8 V                                           300 uW
+Noise floor, estimate, RNSF on                           0.216 aF/rtHz
+Type-A rejection by RNSF                                 45.7 dB
+Power at 1.8 V                                           303 uW
 Supply, temperature                                      1.71 to 1.89 V, -20 to 85 C
 =======================================================  ==============================
 
-The measured figures in this table come from the CI run of commit c2d0d8c, described under
+The measured figures in this table come from the CI run of commit d81d957, described under
 Results.
 
 How it works
@@ -153,13 +153,15 @@ Results
 -------
 
 Every figure in this section comes from the ``signoff run`` inside CI on a clean clone of
-commit c2d0d8c. In that run the amplifier, the CMFB and the RNSF network are simulated from their
-drawn layouts as extracted by Magic (capacitance only), the clock generator and the bias tree
-from their schematics with estimated wire loads, and the wires between the drawn blocks carry
-the loads of the floorplan. We call this the extracted core below. signoff itself labels such a
-mixed run as schematic. The noise floor is an estimate from ``.noise`` in the held phase states,
-the kT/C of the sampled nodes and the measured rejection, with every charge referred through the
-conversion gain of the same corner, because ngspice has no periodic noise analysis.
+commit d81d957. In that run the converter is the drawn macro, extracted flat by Magic
+(capacitance only): the five blocks and every wire between them. We call this the extracted
+macro below. The loop and noise testbenches hold the phase lines in a split copy of the core that
+wires the five extracted blocks without the wiring between them (extracted blocks below), because
+they break the loops at the gates and cmctl. signoff labels the rows as met on the schematic,
+because the testbench's kit clock buffer and sampler inverter come from their SPICE netlists. The
+noise floor is an estimate from ``.noise`` in the held phase states, the kT/C of the sampled nodes
+and the measured rejection, with every charge referred through the conversion gain of the same
+corner, because ngspice has no periodic noise analysis.
 
 .. list-table::
    :header-rows: 1
@@ -173,107 +175,120 @@ conversion gain of the same corner, because ngspice has no periodic noise analys
      - Source
    * - Conversion gain, fitted over -20 to +20 fF (mV/fF)
      - 25 to 35
-     - 29.35
-     - 25.60
-     - 33.90
-     - extracted core
+     - 29.32
+     - 25.58
+     - 33.87
+     - extracted macro
    * - Whole converter at +-32 fF, RNSF on (mV/fF)
      - 25 to 35
-     - 29.34
-     - 25.60
-     - 33.88
-     - extracted core
+     - 29.31
+     - 25.57
+     - 33.85
+     - extracted macro
    * - Settling against phases four times longer (%)
      - at most 0.1
-     - 0.005
-     - 0.006
-     - 0.001
-     - extracted core
+     - 0.004
+     - 0.007
+     - 0.016
+     - extracted macro
    * - Type-A rejection (dB)
      - at least 18
-     - 47.5
-     - 50.4
-     - 44.5
-     - extracted core
+     - 45.7
+     - 49.6
+     - 43.6
+     - extracted macro
    * - Type-A rejection, 8 mismatch samples at tt, worst (dB)
      - at least 18
-     - 45.1
+     - 44.3
      -
      -
-     - extracted core, fixed seeds
+     - extracted macro, fixed seeds
    * - Phase margin, differential loop, phase 3 (deg)
      - at least 55
-     - 88.0
-     - 88.5
-     - 87.6
-     - extracted core
+     - 87.8
+     - 88.3
+     - 87.5
+     - extracted blocks
    * - Phase margin, common-mode loop, phase 3 (deg)
      - at least 45
-     - 88.9
-     - 89.4
-     - 89.4
-     - extracted core
+     - 89.1
+     - 89.5
+     - 89.6
+     - extracted blocks
    * - Phase margin, offset-sampling loop, phase 1a (deg)
      - at least 45
-     - 89.4
-     - 77.5
-     - 92.9
-     - extracted core
+     - 88.5
+     - 76.7
+     - 92.1
+     - extracted blocks
    * - Phase margin, noise-integration loop, phase 2 (deg)
      - at least 45
-     - 90.1
-     - 90.7
-     - 89.3
-     - extracted core
+     - 90.0
+     - 90.6
+     - 89.2
+     - extracted blocks
    * - Output common mode, clocks 10 to 20 after power-up (mV)
      - at most 10
-     - 5.7
-     - 6.7
-     - 5.5
-     - extracted core
+     - 3.6
+     - 4.6
+     - 2.2
+     - extracted macro
+   * - Output common mode, 8 mismatch samples at tt, worst (mV)
+     - at most 10 (project's own row)
+     - 6.5
+     -
+     -
+     - extracted macro, fixed seeds
    * - Noise floor, 1 kHz band (aF/rtHz)
      - at most 0.25
-     - 0.213
-     - 0.204
-     - 0.223
-     - estimate, extracted core
+     - 0.216
+     - 0.206
+     - 0.227
+     - estimate, extracted blocks
    * - Power (uW)
      - at most 700 at tt
-     - 300
+     - 303
      -
      -
-     - extracted core
+     - extracted macro
    * - Open-loop gain lost with the gates 160 mV low (dB)
      - at most 3 (project's own row)
      - 0.51
-     - 0.37
-     - 1.21
-     - extracted core
-   * - First-stage common-mode loop, phase / gain margin (deg, dB)
+     - 0.38
+     - 1.20
+     - extracted blocks
+   * - First-stage common-mode loop, phase 3, phase / gain margin (deg, dB)
      - at least 45 / 10 (project's own rows)
-     - 89.6 / 23.1
-     - 88.9 / 24.0
-     - 89.9 / 23.2
-     - extracted core
+     - 89.4 / 23.0
+     - 88.4 / 24.1
+     - 89.7 / 23.0
+     - extracted blocks
+   * - First-stage common-mode loop, phase 1a, phase / gain margin (deg, dB)
+     - at least 45 / 10 (project's own rows)
+     - 68.3 / 33.0
+     - 72.9 / 30.1
+     - 65.1 / 33.0
+     - extracted blocks
    * - vbcm servo, phase / gain margin (deg, dB)
      - at least 45 / 10 (project's own rows)
-     - 70.2 / 18.1
-     - 77.0 / 17.5
-     - 62.1 / 17.7
-     - extracted core
+     - 69.7 / 18.0
+     - 76.7 / 17.4
+     - 61.6 / 17.6
+     - extracted blocks
    * - Frame model's gain against the transistors (%)
      - at most 3
-     - 0.58
-     - 0.46
-     - 0.77
-     - model against the extracted core
+     - 0.61
+     - 0.48
+     - 0.80
+     - model against the extracted macro
 
 Every row above is met at every corner, and signoff's verdict for the converter in that run is
-SIGNOFF PASS. Mismatch was simulated for the rejection only. The start-up row has since been run
-over the same mismatch samples and misses in two of them (see Not verified).
+SIGNOFF PASS. Mismatch was simulated for the rejection and the start-up, over the same eight
+fixed-seed samples at tt.
 
 Two figures of the typical corner come from the gain testbench run by ``make curves`` at commit
-cba1c4c on the extracted core. They are not sign-off rows.
+cba1c4c on the extracted core of that time (the amplifier, CMFB and RNSF network extracted, the
+clock generator and bias tree as schematics). They are not sign-off rows.
 
 ==============================================  ===============
 Figure at tt                                    Value
@@ -292,15 +307,15 @@ The specification sets two stretch goals, which are printed and gate nothing.
 ================================  =============  ==============================================
 Stretch goal                      Limit          Result
 ================================  =============  ==============================================
-Noise floor                       0.15 aF/rtHz   missed: 0.204 to 0.223 at the three corners,
-                                                 0.196 to 0.235 at the crossings
-Type-A rejection                  26 dB          met: 44.5 dB lowest at the three corners,
-                                                 45.1 dB worst mismatch sample at tt,
-                                                 46.6 dB lowest at the crossings
+Noise floor                       0.15 aF/rtHz   missed: 0.206 to 0.227 at the three corners,
+                                                 0.199 to 0.237 at the crossings
+Type-A rejection                  26 dB          met: 43.6 dB lowest at the three corners,
+                                                 44.3 dB worst mismatch sample at tt,
+                                                 43.0 dB lowest at the crossings
 ================================  =============  ==============================================
 
-The corner figures are from the CI run of commit c2d0d8c (extracted core), the crossing figures
-from the crossings run of commit f6e89f8 (schematic), described below.
+The corner figures are from the CI run of commit d81d957 (extracted macro), the crossing figures
+from the crossings run of commit 5bbc36c (extracted macro), described below.
 
 Crossings of the ranges
 -----------------------
@@ -310,9 +325,9 @@ the whole-converter testbenches and the noise estimate once at nine crossings: s
 cold with high resistors and capacitors at both supplies, slow transistors at 1.71 V with low
 resistors and capacitors cold and hot, fast transistors hot at 1.71 V with low resistors and
 capacitors, and fast transistors with high resistors and capacitors at both supplies and both
-ends of the temperature range. The run is ``make crossings`` at commit f6e89f8 on the
-schematic netlists with estimated wire loads, and it ended with every row met. The table gives
-the worst figure of each row over the nine crossings.
+ends of the temperature range. The run is ``signoff run sweeps/crossings.toml`` at commit 5bbc36c
+on the extracted macro, and it ended with every row met. The table gives the worst figure of
+each row over the nine crossings.
 
 .. list-table::
    :header-rows: 1
@@ -323,61 +338,61 @@ the worst figure of each row over the nine crossings.
      - Where
    * - Conversion gain (mV/fF)
      - 25 to 35
-     - 25.66 and 34.14
+     - 25.55 and 33.92
      - ff, high R and C, 85 C, 1.71 V and ss, low R and C, -20 C, 1.71 V
    * - Whole converter at +-32 fF (mV/fF)
      - 25 to 35
-     - 25.64 and 34.12
+     - 25.52 and 33.89
      - the same two crossings
    * - Settling (%)
      - at most 0.1
-     - 0.0172
-     - ss, low R and C, 85 C, 1.71 V
+     - 0.0227
+     - ff, low R and C, 85 C, 1.71 V
    * - Type-A rejection (dB)
      - at least 18
-     - 46.6
+     - 43.0
      - ff, low R and C, 85 C, 1.71 V
    * - Phase margin, differential / common-mode loop (deg)
      - at least 55 / 45
-     - 86.1 / 85.8
-     - ss with low R and C, 85 C / -20 C
+     - 86.2 / 88.5
+     - ss, low R and C, 85 C, 1.71 V / ff, high R and C, -20 C, 1.89 V
    * - Phase margin, offset-sampling / noise-integration loop (deg)
      - at least 45
-     - 70.0 / 88.0
-     - ss with low R and C, -20 C / 85 C
+     - 68.3 / 87.7
+     - ss, low R and C, -20 C, 1.71 V / ss, low R and C, 85 C, 1.71 V
    * - First-stage common-mode loop, phase / gain margin (deg, dB)
      - at least 45 / 10
-     - 87.6 / 21.4
-     - ss, low R and C, -20 C / ff, high R and C, -20 C, 1.89 V
+     - 86.1 / 21.8
+     - ss, low R and C, -20 C, 1.71 V / ff, high R and C, -20 C, 1.89 V
    * - vbcm servo, phase / gain margin (deg, dB)
      - at least 45 / 10
-     - 50.8 / 14.9
-     - ss, low R and C, 85 C / ff, high R and C, 85 C, 1.89 V
+     - 49.5 / 16.6
+     - ss, low R and C, 85 C, 1.71 V / ff, high R and C, 85 C, 1.71 V
    * - Output common mode after power-up (mV)
      - at most 10
-     - 8.5
-     - ss, low R and C, -20 C, 1.71 V
+     - 7.6
+     - ss, high R and C, -20 C, 1.89 V
    * - Noise floor, estimate (aF/rtHz)
      - at most 0.25
-     - 0.235
+     - 0.237
      - ff, high R and C, 85 C, 1.71 V
    * - Open-loop gain lost with the gates 160 mV low (dB)
      - at most 3
-     - 1.84
+     - 1.63
      - ff, high R and C, 85 C, 1.71 V
 
 The gain is set by the capacitors and hardly moves with the transistors, so fast transistors
 behind high capacitors give the lowest gain. The rows with the least room are the vbcm servo's
 phase margin, the output common mode after power-up and the noise floor. The crossings were not
-run on the extracted layouts, nor with the rejection's mismatch samples, nor with the 50 fF hold
-capacitor that the rnsf_en latch node carries since commit b583375.
+run with the mismatch samples.
 
 Curves
 ------
 
 The three curves are drawn by ``make curves``, which runs the gain, settling and stability
-testbenches at tt on the extracted core and plots their waveform files. The figures here are from
-commit cba1c4c.
+testbenches at tt and plots their waveform files. The figures here are from commit cba1c4c, on
+the extracted core of that time (the amplifier, CMFB and RNSF network extracted, the clock
+generator and bias tree as schematics). They were not drawn again on the macro.
 
 .. image:: gain.png
    :alt: Differential output against dC with the fitted line and its residuals
@@ -409,19 +424,34 @@ at 1 kHz is 49.9 dB.
 Layout
 ------
 
-The amplifier, the CMFB and the RNSF network are drawn by one klayout.db script with
-common-centroid capacitor arrays, and the picture shows them as placed in the core. The clock
-generator and the bias tree are not drawn.
+The converter is one macro of 468.0 x 220.6 um, drawn by a short klayout.db script per block and
+one that places the blocks and writes out every wire between them. The clock generator sits
+above the RNSF network so that its 19 phase lines drop straight onto the network's switches. The
+amplifier sits right of the network behind a 12 um channel in which the gate pair runs on met4
+over a met3 vss plane, with the first-stage and output pairs below the plane. The extracted
+coupling from a gate to either output is under 0.005 fF. The CMFB sits right of the amplifier and
+the bias tree above it, and two met3 rings carry vss (outside) and vdd (inside).
 
 .. image:: layout.png
-   :alt: The RNSF network, the amplifier and the CMFB as placed in the floorplan
+   :alt: The drawn macro
 
-The RNSF network (left), the amplifier (centre) and the CMFB (right), as placed by the floorplan
-script at commit 7ec490a.
+The drawn macro as built by ``make layout`` and rendered by ``make picture`` at commit d81d957:
+the clock generator (top left) above the RNSF network, the amplifier (centre), the bias tree above
+it and the CMFB (right).
 
-Each drawn block passes its own configuration in the CI run of commit c2d0d8c: no error in the
-kit's KLayout deck or in Magic's full rules, an LVS match in netgen, and one row on the
-extracted block alone.
+======  ========================================================  =======
+Edge    Pins                                                      Layer
+======  ========================================================  =======
+left    inp, inn                                                  met4
+left    rotor, vref, vrstp, vrstn                                 met2
+left    vss (outer ring), vdd (inner ring)                        met3
+top     clk, rnsf_en, ibias                                       met4
+right   outp, outn, valid                                         met2
+======  ========================================================  =======
+
+Each drawn block and the macro pass their own configuration in the CI run of commit d81d957: no
+error in the kit's KLayout deck or in Magic's full rules, an LVS match in netgen, and one row on
+the extracted block alone.
 
 .. list-table::
    :header-rows: 1
@@ -444,9 +474,9 @@ extracted block alone.
      - 65.9 x 59.6
      - share of a common-mode error removed by one refresh
      - 0.72 to 0.78
-     - 0.730
-     - 0.732
-     - 0.727
+     - 0.729
+     - 0.731
+     - 0.726
    * - rnsf_network
      - 188.0 x 76.0
      - CI seen by the outputs, over the schematic's CI
@@ -454,6 +484,27 @@ extracted block alone.
      - 1.008
      - 1.007
      - 1.009
+   * - clock_generator
+     - 190.0 x 69.6
+     - shortest gap between phase lines that must not overlap (ns)
+     - at least 10
+     - 21.4
+     - 27.7
+     - 16.6
+   * - bias_tree
+     - 181.4 x 28.0
+     - vcmo less vdd/2 (mV)
+     - -20 to 20
+     - -1.17
+     - -1.26
+     - -1.06
+   * - macro
+     - 468.0 x 220.6
+     - conversion gain over -20 to +20 fF, extracted as a whole (mV/fF)
+     - 25 to 35
+     - 29.32
+     - 25.58
+     - 33.87
 
 Departures from the starting values
 -----------------------------------
@@ -613,12 +664,10 @@ Not verified
 ------------
 
 * The noise floor is an estimate, not a periodic noise analysis.
-* Mismatch was run for the rejection and the start-up, with eight fixed-seed samples at tt. The
-  start-up misses its 10 mV limit in two of them, at 10.3 and 15.3 mV (design notes, section
-  Converter and testbenches). Offset and gain over mismatch have not been run.
-* The clock generator and the bias tree are schematics with estimated wire loads. They are not
-  drawn.
-* The crossings were run on the schematic, before the rnsf_en latch's hold capacitor.
+* Mismatch was run for the rejection and the start-up, with eight fixed-seed samples at tt.
+  Offset and gain over mismatch have not been run.
+* The loop and noise testbenches simulate the extracted blocks without the few fF of wiring
+  between them, because they break the loops inside the macro.
 * The frame model's settling is one exponential per phase, and its gain leaves out switch charge
   injection and the amplifier's nonlinearity. Its RNSF-off floor leaves out the first stage's
   own noise in the autozero.
