@@ -242,7 +242,7 @@ of other work running on the same 8 cores.
      - 16.6
      - 17.5
      - 16.6
-   * - Output common mode, clocks 10 to 20 after power-up (mV)
+   * - Output common mode with no input, clocks 10 to 20 after power-up (mV)
      - at most 10
      - 4.6
      - 7.6

@@ -227,18 +227,18 @@ corner, because ngspice has no periodic noise analysis.
      - 90.6
      - 89.2
      - extracted blocks
-   * - Output common mode, clocks 10 to 20 after power-up (mV)
+   * - Output common mode with no input, clocks 10 to 20 after power-up (mV)
      - at most 10
      - 3.6
      - 4.6
      - 2.2
      - extracted macro
-   * - Output common mode, 8 mismatch samples at tt, worst (mV)
+   * - Output common mode with no input, 8 fixed-seed mismatch samples at tt, worst (mV)
      - at most 10 (project's own row)
      - 6.5
      -
      -
-     - extracted macro, fixed seeds
+     - extracted macro, these eight seeds only; some other mismatch samples exceed 10 mV
    * - Noise floor, 1 kHz band (aF/rtHz)
      - at most 0.25
      - 0.216
@@ -284,7 +284,8 @@ corner, because ngspice has no periodic noise analysis.
 
 Every row above is met at every corner, and signoff's verdict for the converter in that run is
 SIGNOFF PASS. Mismatch was simulated for the rejection and the start-up, over the same eight
-fixed-seed samples at tt.
+fixed-seed samples at tt. The start-up's 10 mV holds for those eight seeds only: some other
+mismatch samples of the drawn macro miss it.
 
 Two figures of the typical corner come from the gain testbench run by ``make curves`` at commit
 cba1c4c on the extracted core of that time (the amplifier, CMFB and RNSF network extracted, the
@@ -368,7 +369,7 @@ each row over the nine crossings.
      - at least 45 / 10
      - 49.5 / 16.6
      - ss, low R and C, 85 C, 1.71 V / ff, high R and C, 85 C, 1.71 V
-   * - Output common mode after power-up (mV)
+   * - Output common mode with no input after power-up (mV)
      - at most 10
      - 7.6
      - ss, high R and C, -20 C, 1.89 V
@@ -594,7 +595,7 @@ extracted core (commit c5ac391), 100 fF more on the inp electrode alone moved th
 0.4 fF. Only the 100 fF case was run.
 
 With nominal devices the output common mode is within 10 mV of vdd/2 from the tenth clock after
-power-up (see Not verified for mismatch). rnsf_en can
+power-up. With mismatch it can lie more than 10 mV from vdd/2 (see Not verified). rnsf_en can
 change at any time, and it takes effect in the first frame whose phase 1a ends after the change.
 Block runs of the clock generator toggled rnsf_en in every phase at tt, slow and fast at 250 kHz
 without a glitch (design notes, section Clock generator). The toggle was not run at 62.5 kHz.
@@ -665,7 +666,8 @@ Not verified
 
 * The noise floor is an estimate, not a periodic noise analysis.
 * Mismatch was run for the rejection and the start-up, with eight fixed-seed samples at tt.
-  Offset and gain over mismatch have not been run.
+  Some mismatch samples other than those eight miss the start-up's 10 mV: their output common
+  mode settles more than 10 mV from vdd/2. Offset and gain over mismatch have not been run.
 * The loop and noise testbenches simulate the extracted blocks without the few fF of wiring
   between them, because they break the loops inside the macro.
 * The frame model's settling is one exponential per phase, and its gain leaves out switch charge

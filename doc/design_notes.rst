@@ -141,14 +141,18 @@ Startup over mismatch missed at 15.3 mV
    24.9 min of CPU and 8 min 45 s with three at a time. The nominal run itself then showed the
    wander too (see MIM top plates).
 
-   On the drawn macro the row is met. In ``make test`` at commit a1d3f86 the eight samples read
-   5.49, 5.97, 3.23, 7.15, 2.88, 6.20, 4.40 and 4.38 mV, and the locked row read 3.52, 4.61 and
-   3.21 mV at tt, slow and fast. The schematic overstated the mismatch. An instance with m fingers
-   gets one mismatch draw for all of them, so the main second stage (m = 15) drew like a single
-   finger, while the extracted netlist holds every finger as its own device and averages them. The
-   replica's two fingers against the main stage's fifteen are still the largest term, and the
-   nominal offset also moved, from -5.6 to about -3.5 mV, with the extracted clock generator and
-   the bias tree's new divider. We have not separated those two.
+   On the drawn macro the own row is met for its eight fixed seeds only. In ``make test`` at
+   commit a1d3f86 the eight samples read 5.49, 5.97, 3.23, 7.15, 2.88, 6.20, 4.40 and 4.38 mV,
+   and the locked row read 3.52, 4.61 and 3.21 mV at tt, slow and fast. Some other mismatch
+   samples of the drawn macro miss the 10 mV: the output common mode settles a few mV from vdd/2
+   with nominal devices and spreads over mismatch by more than the room left, and these eight
+   seeds happen to lie inside. This is not fixed. An instance with
+   m fingers gets one mismatch draw for all of them, so on the schematic the main second stage
+   (m = 15) drew like a single finger, while the extracted netlist holds every finger as its own
+   device and averages them. That narrowed the spread but does not hold every sample within
+   10 mV. The replica's two fingers against the main stage's fifteen are still the largest term,
+   and the nominal offset also moved, from -5.6 to about -3.5 mV, with the extracted clock
+   generator and the bias tree's new divider. We have not separated those two.
 
 Rejection read 12.9 dB with 49 dB available
    The measure kept a frame in which the ramp timer and the mode latch were still starting up, so

@@ -214,9 +214,12 @@ the stability testbench in the phase-1a state.
      - An own row holds the same figure to the same 10 mV over the rejection row's eight
        fixed-seed mismatch samples at tt. On the core with the clock generator and bias tree as
        schematics two samples missed it (10.3 and 15.3 mV at commit d8acdfe), because a
-       schematic instance of m fingers takes one mismatch draw. On the drawn macro it is met.
-     - startup_mismatch row on the extracted macro, 2.9 to 7.2 mV (``make test`` at commit
-       a1d3f86)
+       schematic instance of m fingers takes one mismatch draw. On the drawn macro it is met
+       for these eight seeds only; some other mismatch samples of the drawn macro miss
+       the 10 mV.
+     - startup_mismatch row on the extracted macro, 2.9 to 7.2 mV over its eight fixed seeds
+       only (``make test`` at commit a1d3f86); no row covers other samples, and some of
+       them miss
    * - Magic's met4-over-met3 plate capacitance was trimmed on CI, CNI and CNC as an artefact
        but kept on the Miller capacitors (+37.6 fF per side, +4.4 %) and the other MIMs.
      - minor

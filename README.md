@@ -47,8 +47,8 @@ block runs of the extracted RNSF network and amplifier in the same testbench.
 | Phase margin, common-mode loop, phase 3 (deg) | at least 45 | 89.1 | 89.5 | 89.6 |
 | Phase margin, offset-sampling loop, phase 1a (deg) | at least 45 | 88.5 | 76.7 | 92.1 |
 | Phase margin, noise-integration loop, phase 2 (deg) | at least 45 | 90.0 | 90.6 | 89.2 |
-| Output common mode, clocks 10 to 20 after power-up (mV) | at most 10 | 3.6 | 4.6 | 2.2 |
-| Output common mode, 8 mismatch samples at tt (mV) | at most 10 (project's own row) | 6.5 worst | | |
+| Output common mode with no input, clocks 10 to 20 after power-up (mV) | at most 10 | 3.6 | 4.6 | 2.2 |
+| Output common mode with no input, 8 fixed-seed mismatch samples at tt (mV) | at most 10 (project's own row) | 6.5 worst; holds for these eight seeds only, some other mismatch samples exceed 10 mV | | |
 | Noise floor, estimate (aF/rtHz) | at most 0.25 (stretch 0.15) | 0.216 | 0.206 | 0.227 |
 | Power (uW) | at most 700 at tt | 303 | | |
 | Open-loop gain lost with the gates 160 mV low (dB) | at most 3 (project's own row) | 0.51 | 0.38 | 1.20 |
