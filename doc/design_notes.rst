@@ -146,13 +146,14 @@ Startup over mismatch missed at 15.3 mV
    and the locked row read 3.52, 4.61 and 3.21 mV at tt, slow and fast. Some other mismatch
    samples of the drawn macro miss the 10 mV: the output common mode settles a few mV from vdd/2
    with nominal devices and spreads over mismatch by more than the room left, and these eight
-   seeds happen to lie inside. This is not fixed. An instance with
-   m fingers gets one mismatch draw for all of them, so on the schematic the main second stage
-   (m = 15) drew like a single finger, while the extracted netlist holds every finger as its own
-   device and averages them. That narrowed the spread but does not hold every sample within
-   10 mV. The replica's two fingers against the main stage's fifteen are still the largest term,
-   and the nominal offset also moved, from -5.6 to about -3.5 mV, with the extracted clock
-   generator and the bias tree's new divider. We have not separated those two.
+   seeds happen to lie inside. This is not fixed. An instance with m fingers gets one mismatch
+   draw for all of them, so on the schematic the main second stage (m = 15) drew like a single
+   finger, while the extracted netlist holds every finger as its own device and averages them.
+   That narrowed the spread but does not hold every sample within 10 mV. The replica's two
+   fingers against the main stage's fifteen are still the largest term. The nominal level also
+   moved, from -5.6 mV at commit d8acdfe to +3.6 mV at tt in the CI run of commit 4c945c5
+   (output common mode less vdd/2 at the twentieth clock), with the extracted clock generator and
+   the bias tree's new divider. We have not separated those two.
 
 Rejection read 12.9 dB with 49 dB available
    The measure kept a frame in which the ramp timer and the mode latch were still starting up, so
